@@ -1,0 +1,21 @@
+`timescale 1ns / 1ps
+
+// d_cosim wants one input vector and one output vector
+module wacmul_cal_cosim (
+    input  logic [2:0]  inputs,
+    output logic [10:0] outputs
+);
+
+    wacmul_cal cal (
+        .clk     (inputs[2]),
+        .rst_n   (inputs[1]),
+        .comp    (inputs[0]),
+        .trim    (outputs[10:5]),
+        .zero    (outputs[4]),
+        .half    (outputs[3]),
+        .int_rst (outputs[2]),
+        .comp_clk(outputs[1]),
+        .done    (outputs[0])
+    );
+
+endmodule

@@ -1,0 +1,90 @@
+module wacmul_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,
+    output logic [5:0] trim,
+    output logic       zero,
+    output logic       half,
+    output logic       int_rst,
+    output logic       comp_clk,
+    output logic       done
+);
+
+    localparam int START_CYCLES = 2;
+    localparam int RESET_CYCLES = 3;
+    localparam int INTEGRATE_CYCLES = 48;
+
+    typedef enum logic [2:0] {START, RESET, INTEGRATE, STROBE, HANDOVER} phase_t;
+
+    phase_t     phase;
+    logic [5:0] count;
+    logic [2:0] bit_index;
+    logic [5:0] kept;
+
+    // comp is read a full cycle after the strobe, so a slow decision never reaches a flop
+    assign kept = comp ? trim : (trim & ~(6'd1 << bit_index));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase     <= START;
+            count     <= '0;
+            bit_index <= 3'd5;
+            trim      <= 6'd32;
+            zero      <= 1'b1;
+            half      <= 1'b0;
+            int_rst   <= 1'b1;
+            comp_clk  <= 1'b0;
+            done      <= 1'b0;
+        end else begin
+            case (phase)
+                START: begin
+                    if (count == START_CYCLES) begin
+                        phase <= RESET;
+                        count <= 6'd1;
+                    end else begin
+                        count <= count + 6'd1;
+                    end
+                end
+
+                RESET: begin
+                    if (count == RESET_CYCLES) begin
+                        phase   <= INTEGRATE;
+                        count   <= 6'd1;
+                        int_rst <= 1'b0;
+                    end else begin
+                        count <= count + 6'd1;
+                    end
+                end
+
+                INTEGRATE: begin
+                    if (count == INTEGRATE_CYCLES) begin
+                        phase    <= STROBE;
+                        comp_clk <= 1'b1;
+                    end else begin
+                        count <= count + 6'd1;
+                    end
+                end
+
+                STROBE: begin
+                    comp_clk <= 1'b0;
+                    count    <= 6'd1;
+                    if (bit_index == 3'd0) begin
+                        phase   <= HANDOVER;
+                        trim    <= kept;
+                        zero    <= 1'b0;
+                        half    <= 1'b1;
+                        done    <= 1'b1;
+                    end else begin
+                        phase     <= RESET;
+                        bit_index <= bit_index - 3'd1;
+                        trim      <= kept | (6'd1 << (bit_index - 3'd1));
+                        int_rst   <= 1'b1;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
