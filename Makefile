@@ -1,10 +1,12 @@
 CELLS := wacmul_bias wacmul_core wacmul_ota wacmul_dac wacmul_comp
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/wacmul.toml
+SHELL := /bin/bash
 
-.PHONY: all netlists schematics clean
+.PHONY: all netlists schematics cosim test top signoff check clean
 
-all: netlists
+all: netlists cosim
 
 schematics: $(CELLS:%=xschem/%.sch)
 
@@ -18,6 +20,34 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
+
+cosim: build/cosim/wacmul_cal
+
+build/cosim/wacmul_cal: rtl/wacmul_cal.sv benches/wacmul_cal_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+build/tests/cal_search: rtl/wacmul_cal.sv tests/cal_search_tb.sv
+	@mkdir -p build/tests
+	iverilog -g2012 -o $@ $^
+
+# unit tests of the measurements and the search logic
+test: build/tests/cal_search
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	vvp -n build/tests/cal_search | tee build/tests/cal_search.log
+	@grep -qx PASS build/tests/cal_search.log
+
+# the whole circuit at typical, calibration then pilot detection
+top: all
+	signoff sim $(CONFIG) top --corner typical
+
+# only a last line of SIGNOFF PASS is signed off; OPEN means every miss is listed in signoff/pending
+signoff: all
+	@mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,224 @@
+"""Reads the whole-circuit run written by benches/top.sp and prints its figures."""
+
+import os
+import sys
+
+import numpy
+
+FULL_SCALE = 25e-9
+PILOT_PRODUCT = 5e-9
+SHUNT_OHMS = 100e6
+CLOCK_PERIOD = 1e-6
+QUIET_SETTLE = 5e-6
+RESET_SETTLE = 1e-6
+SWING_MARGIN = 0.3
+
+COLUMNS = ["time", "v(out)", "v(xdut.vref)", "v(rst_n)", "v(clk)", "v(int_rst)", "v(clk_comp)",
+           "v(done)", "v(zero)", "v(half)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)",
+           "v(trim1)", "v(trim0)", "v(in1)", "v(in2)", "v(vin)", "v(phase)", "v(cap_probe)",
+           "i(vdd_ip)", "i(vcap_probe)"]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_run(path):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no run data at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        missing = [name for name in COLUMNS if name not in header]
+        if missing:
+            raise MeasurementError(f"run data lacks {', '.join(missing)}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasurementError(f"line {number} is not numbers") from None
+            if len(values) != len(header):
+                raise MeasurementError(f"line {number} has {len(values)} fields, not {len(header)}")
+            rows.append(values)
+    if len(rows) < 100:
+        raise MeasurementError("run data too short")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasurementError("run data holds nan or inf")
+    data = {name: table[:, header.index(name)] for name in COLUMNS}
+    if numpy.any(numpy.diff(data["time"]) <= 0):
+        raise MeasurementError("time does not increase")
+    return data
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def first_after(edges, start):
+    later = edges[edges > start]
+    if later.size == 0:
+        raise MeasurementError("an expected edge never came")
+    return later[0]
+
+
+def value_at(time, signal, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasurementError(f"no data at {when * 1e6:.2f} us")
+    return float(numpy.interp(when, time, signal))
+
+
+def capacitance(time, voltage, current, start=0.2e-6, stop=0.8e-6):
+    window = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(window) < 3:
+        raise MeasurementError("capacitor ramp not resolved")
+    slope = numpy.polyfit(time[window], voltage[window], 1)[0]
+    if slope <= 0:
+        raise MeasurementError("capacitor ramp does not rise")
+    # the source current is negative while it charges the capacitor
+    value = -numpy.mean(current[window]) / slope
+    if not 0.5e-12 < value < 2e-12:
+        raise MeasurementError(f"capacitor reads {value * 1e12:.3f} pF")
+    return value
+
+
+def slope_current(time, out, cap, start, stop, low, high):
+    """Current into SUM from the integrator slope, with OUT inside its swing."""
+    window = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(window) < 5:
+        raise MeasurementError("slope window not resolved")
+    if numpy.any(out[window] < low) or numpy.any(out[window] > high):
+        raise MeasurementError(f"OUT leaves its swing between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
+    slope = numpy.polyfit(time[window], out[window], 1)[0]
+    # a net current into SUM makes OUT fall
+    return -cap * slope
+
+
+def integrated_current(time, out, cap, start, stop, low, high):
+    window = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(window) < 5:
+        raise MeasurementError("pilot window not resolved")
+    if numpy.any(out[window] < low) or numpy.any(out[window] > high):
+        raise MeasurementError(f"OUT leaves its swing between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
+    step = value_at(time, out, stop) - value_at(time, out, start)
+    return -cap * step / (stop - start)
+
+
+def linear_part(time, out, start, stop, low, high):
+    """End of the stretch from start in which OUT stays inside its swing."""
+    window = numpy.nonzero((time >= start) & (time <= stop))[0]
+    outside = numpy.nonzero((out[window] < low) | (out[window] > high))[0]
+    if outside.size == 0:
+        return stop
+    if outside[0] == 0:
+        raise MeasurementError("OUT is outside its swing when the first bit starts")
+    end = time[window[outside[0] - 1]]
+    if end - start < 2e-6:
+        raise MeasurementError("OUT leaves its swing at once in the first bit")
+    return end
+
+
+def trim_code(data, when):
+    vdd = value_at(data["time"], data["v(rst_n)"], when)
+    code = 0
+    for bit in range(5, -1, -1):
+        level = value_at(data["time"], data[f"v(trim{bit})"], when)
+        code = 2 * code + (1 if level > vdd / 2 else 0)
+    return code
+
+
+def measure(data):
+    time = data["time"]
+    vdd = float(numpy.max(data["v(rst_n)"]))
+    if vdd < 1.0:
+        raise MeasurementError("reset never released")
+    low, high = SWING_MARGIN, vdd - SWING_MARGIN
+    figures = {}
+
+    cap = capacitance(time, data["v(cap_probe)"], data["i(vcap_probe)"])
+    figures["cap_pf"] = cap * 1e12
+
+    # calibration length
+    release = first_after(rising_edges(time, data["v(rst_n)"], vdd / 2), 0.0)
+    done = first_after(rising_edges(time, data["v(done)"], vdd / 2), release)
+    clocks = rising_edges(time, data["v(clk)"], vdd / 2)
+    figures["cal_cycles"] = int(numpy.count_nonzero((clocks > release) & (clocks <= done)))
+    figures["done_us"] = done * 1e6
+
+    # offset before trim, from the first bit with the trial code
+    integrate = first_after(falling_edges(time, data["v(int_rst)"], vdd / 2), release)
+    strobe = first_after(rising_edges(time, data["v(clk_comp)"], vdd / 2), integrate)
+    start = integrate + RESET_SETTLE
+    end = linear_part(time, data["v(out)"], start, strobe, low, high)
+    trial = trim_code(data, start + 1e-6)
+    # the trial code adds (code - 32) LSB of 1 nA, nothing for the first trial at 32
+    untrimmed = slope_current(time, data["v(out)"], cap, start, end, low, high)
+    figures["offset_untrimmed_na"] = untrimmed * 1e9 - (trial - 32)
+    figures["trial_code"] = trial
+
+    # measurement schedule from the bench's phase node
+    phase = data["v(phase)"]
+    quiet = first_after(rising_edges(time, phase, 0.5), 0.0)
+    in_phase = first_after(rising_edges(time, phase, 1.5), quiet)
+    anti_phase = first_after(rising_edges(time, phase, 2.5), in_phase)
+    stop = first_after(rising_edges(time, phase, 3.5), anti_phase)
+    if done >= quiet:
+        raise MeasurementError("calibration still running when the inputs go quiet")
+    figures["trim_code"] = trim_code(data, quiet)
+
+    # residual offset with both inputs at zero
+    offset = slope_current(time, data["v(out)"], cap, quiet + QUIET_SETTLE, in_phase, low, high)
+    figures["offset_signed_na"] = offset * 1e9
+    figures["offset_na"] = abs(offset) * 1e9
+
+    # pilot detection, one period in phase and one in anti-phase
+    product_in = integrated_current(time, data["v(out)"], cap, in_phase, anti_phase, low, high)
+    product_anti = integrated_current(time, data["v(out)"], cap, anti_phase, stop, low, high)
+    figures["pilot_in_na"] = product_in * 1e9
+    figures["pilot_anti_na"] = product_anti * 1e9
+    error = max(abs(product_in - PILOT_PRODUCT), abs(product_anti + PILOT_PRODUCT))
+    figures["pilot_error_pct"] = 100 * error / FULL_SCALE
+
+    # supply current in normal operation
+    after = (time >= quiet) & (time <= stop)
+    weights = numpy.gradient(time[after])
+    figures["idd_ua"] = -float(numpy.sum(data["i(vdd_ip)"][after] * weights) / numpy.sum(weights)) * 1e6
+
+    # source shunt currents, during calibration and after it
+    for number in (1, 2):
+        drop = data[f"v(in{number})"] - data["v(vin)"]
+        during = (time >= release) & (time <= done)
+        quiet_window = (time >= quiet) & (time <= in_phase)
+        for name, window in ((f"shunt{number}_cal_na", during), (f"shunt{number}_na", quiet_window)):
+            weights = numpy.gradient(time[window])
+            figures[name] = float(numpy.sum(drop[window] * weights) / numpy.sum(weights)) / SHUNT_OHMS * 1e9
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(read_run(os.path.join(folder, "top.dat")))
+    except MeasurementError as error:
+        print(f"top.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

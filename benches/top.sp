@@ -1,0 +1,57 @@
+* wacmul whole circuit, calibration then pilot detection
+
+.param vin_level = 0.35
+.include spice/wacmul_integ.spice
+.include spice/wacmul.spice
+
+* supplies
+Vdd_ip vdd 0 pwl(0 0 10u {vdd})
+Vdd_bench vdd_bench 0 {vdd}
+
+Xdut vdd 0 in1 in2 out clk_comp comp zero int_rst half trim5 trim4 trim3 trim2 trim1 trim0 wacmul
+
+* photodiode on IN1 and pilot reference on IN2, both returned to VIN
+Vin vin 0 {vin_level}
+Bpd vin in1 I = 40n*sin(2*pi*20k*(time-2u))*((time>2u && time<377u) || (time>=427u && time<527u) ? 1 : 0)
+Rpd in1 vin 100meg
+Cpd in1 vin 1p
+Bpilot vin in2 I = 100n*sin(2*pi*20k*(time-2u))*((time>2u && time<377u) || (time>=427u && time<477u) ? 1 : (time>=477u && time<527u) ? -1 : 0)
+Rpilot in2 vin 100meg
+Cpilot in2 vin 0.2p
+
+* stimulus schedule for the measurement: 1 quiet, 2 in phase, 3 anti-phase, 4 end
+Bphase phase 0 V = (time>=377u ? 1 : 0) + (time>=427u ? 1 : 0) + (time>=477u ? 1 : 0) + (time>=527u ? 1 : 0)
+
+* 1 MHz clock, 5 ns edges through 1 kOhm into a kit inverter
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Rclk clk_src clk_in 1k
+Xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_1
+
+* reset released once the bias has settled, half a cycle from a clock edge
+Vrst rst_n 0 pwl(0 0 60.5u 0 60.505u {vdd})
+
+* calibration logic in d_cosim
+Aadc [clk rst_n comp] [d_clk d_rst_n d_comp] adc_logic
+.model adc_logic adc_bridge(in_low={vdd/3} in_high={2*vdd/3} rise_delay=1n fall_delay=1n)
+Acal [d_clk d_rst_n d_comp] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_comp_clk d_done] cal
+.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wacmul_cal"]
+Adac [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_comp_clk d_done]
++ [trim5 trim4 trim3 trim2 trim1 trim0 zero half int_rst clk_comp done] dac_logic
+.model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+
+* copy of the integrator capacitor, ramped to read its value at this corner
+Xcap_probe cap_probe 0 sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
+Vcap_probe cap_probe 0 pwl(0 0 1u 1)
+
+.save v(out) v(xdut.vref) v(rst_n) v(clk) v(int_rst) v(clk_comp) v(done) v(zero) v(half)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(in1) v(in2) v(vin) v(phase) v(cap_probe)
++ i(vdd_ip) i(vcap_probe)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 528u 0 100n
+wrdata top.dat v(out) v(xdut.vref) v(rst_n) v(clk) v(int_rst) v(clk_comp) v(done) v(zero) v(half) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(in1) v(in2) v(vin) v(phase) v(cap_probe) i(vdd_ip) i(vcap_probe)
+.endc
+
+.end

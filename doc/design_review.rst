@@ -1,0 +1,97 @@
+Design review
+=============
+
+The architecture plan was reviewed before any circuit was drawn, by working concrete cases through it at
+the worst corner. The table keeps each finding that held, its severity, the fix that is in the design, and
+the test or run that covers it now. Where that part is not built yet, a key without a colon in
+``signoff/pending`` says so. Cases R9 and R10 come from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A successive-approximation search keeps a bit while the net current keeps its sign, so the
+       residual lies in [-ILSB, 0). At fast, where ILSB is 1.31 nA, quantisation, DNL, comparator and
+       injection add up to 2.0 nA against 1.5 nA.
+     - high
+     - Trim current (code - 32)·ILSB, keep rule "OUT above VREF", and a half-LSB cell switched into SUM
+       at hand-over, which centres the residual on ±ILSB/2.
+     - ``top`` (offset row, every corner, five mismatch samples), ``dac_dc`` (``half_na``), the search
+       test ``tests/cal_search_tb.sv``. The logic bench case that sweeps the offset across one LSB is
+       listed as ``logic_bench``.
+   * - R2
+     - Source shunts returned to VSS carry 3 to 50 nA of DC only when ZERO is low, which adds 0.2 to
+       0.6 nA of offset after calibration and puts up to 30% of full scale into a core bench's fit.
+     - high
+     - The inputs sit at a stated level VIN, zeroing steers each input into a dummy node held near VIN,
+       and every bench returns its source resistance to VIN (100 MOhm at top level, 1 GOhm in the core
+       benches).
+     - ``top`` prints the DC current in each shunt during and after calibration (``shunt1_na``,
+       ``shunt2_na``, ``shunt1_cal_na``, ``shunt2_cal_na``), and the offset row.
+   * - R3
+     - If squarer 3 takes a copy of loop 1's output, its path lags by a loop node and a mirror, about
+       0.42 us, which gives 2.7% THD at typical and 3 to 4% at slow.
+     - high
+     - Two-output input mirrors feed each input to its own squarer and to squarer 3 through matched
+       paths and polarity folds.
+     - ``core_thd`` (thd row) and ``core_dc`` (linearity row), every corner.
+   * - R4
+     - In the AC test the signal passes through squarer 3 at Ix = 100 nA, whose I3 device carries 56 nA,
+       and the cascade comes to about 200 kHz at slow and 70 C before wiring.
+     - medium
+     - Every loop node is counted at its own current, mirrors, folds and SUM included, with a 300 kHz
+       target and loop devices near 50 um².
+     - ``core_ac`` (bandwidth row at slow, 70 C), which also prints the peaking of the bias loops.
+   * - R5
+     - At slow, a residual above about 12 nA saturates the integrator in the early bits, and two reset
+       cycles at 0.385 V/us leave up to 0.5 nA of error at the next strobe.
+     - medium
+     - Three reset cycles per bit (315 cycles in all) and a slew rate of at least 0.5 V/us at slow.
+     - ``top`` (cal_cycles and offset rows), ``ota_loop`` (``slew_v_us``, ``settle_us``).
+   * - R6
+     - Slopes read with 1 pF show a true 1.32 nA residual at fast as 1.50 nA and hide 11% of the gain
+       spread at slow. The offset before trim clips beyond about 12.5 nA and includes the trial current.
+     - medium
+     - Slopes are turned into currents with a copy of the integrator capacitor measured in the same run,
+       and the offset before trim is read only while OUT is inside its swing, less the trial current.
+     - ``top`` prints ``cap_pf``, and ``tests/test_top_measure.py`` checks the slope measurement with a
+       known current and capacitor, both signs, both pilot windows as the worse one, and a missing,
+       garbled or saturated input, each of which must fail.
+   * - R7
+     - A StrongARM input pair kicks 5 to 7 fC onto each input. A VREF of over 1 MOhm and 0.2 pF steps
+       25 to 35 mV against 14 to 20 mV on OUT, which acts as 0.23 to 0.3 nA of decision offset.
+     - medium
+     - VREF has a current of its own and a MIM decoupling capacitor, and the comparator budget includes
+       kickback.
+     - ``comp_offset`` drives the comparator from the real integrator output and the real VREF and
+       prints the decision offset with kickback and each input's step, and the offset row.
+   * - R8
+     - A top run covers about 520 us with 1,040 clock edges, so 18 top runs and a planted fault aimed at a
+       top row would take CI to 30 to 60 minutes.
+     - low
+     - Planted circuit faults aim at the block benches, and the top bench's minutes follow a timed run.
+     - ``.ci/run`` prints its run time. The planted faults are listed as ``faults``.
+   * - R9
+     - The offset before trim comes from threshold mismatch, δT = IB·ΔV/(4·n·UT) = ΔV·ln(K)/(4·R),
+       which does not change with temperature. A PTAT trim current set at 0 C grows by 343/273 at
+       70 C and leaves about 1.7 nA of residual for a one-sigma offset, 3.3 nA at two sigma.
+     - high
+     - The trim DAC runs from a temperature-flat reference (a PTAT and a CTAT current, both over
+       res_high_po), while the core keeps its PTAT IB.
+     - ``dac_dc`` prints the drift of the full-scale trim current from 0 to 70 C beside that of the
+       core's IB. The run that calibrates at 0 C and reads the offset at 70 C with the same code, and
+       the reverse, is listed as ``cal_warmup``.
+   * - R10
+     - The gain is 1/(2·IB), and most of its ±35% window goes to the bias spread. A core bench fed from
+       an ideal 200 nA reads a gain near one at every corner, so the gain row could pass while the real
+       gain misses it, and the other core rows would run at the wrong loop currents.
+     - high
+     - ``core_dc``, ``core_thd`` and ``core_ac`` take IB from the transistor-level ``wacmul_bias`` at the
+       same corner, resistor corner included. The model's core sweep must do the same.
+     - ``core_dc`` (gain row, every corner). The model is listed as ``model``.

@@ -1,0 +1,32 @@
+* wacmul integrator, OTA with 1 pF feedback capacitor and reset switch
+
+* 2.0 fF/um2 on (W + 0.15 um)(L + 0.15 um) at typical gives 1.000 pF
+.param integ_cap_w = 22.21
+.param integ_cap_l = 22.21
+
+.subckt wacmul_integ VDD VSS VREF SUM OUT RST IB
+Xota VDD VSS VREF SUM OUT IB wacmul_ota
+Xfeedback VDD VSS SUM OUT RST wacmul_integ_feedback
+.ends
+
+* kept apart from the OTA so that a loop probe can sit on the OTA output
+.subckt wacmul_integ_feedback VDD VSS SUM OUT RST
+
+Xcap OUT SUM sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
+
+* reset switch, closed while RST is high
+* lvt devices, because standard ones are nearly off with the channel at VREF at slow
+* W=1 L=0.15 nfet, a few kOhm at slow and well under 1 fC of charge injection
+Xswn OUT RST SUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* W=2 at the kit minimum L=0.35, similar resistance near the top of the range
+Xswp OUT rst_b SUM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* rst_b, minimum inverter for two switch gates
+Xinvn rst_b RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xinvp rst_b RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+
+.ends
