@@ -16,7 +16,8 @@ XMdac dac_in dac_in 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=
 cref vref 0 0.5p
 
 .save i(vsup) i(vcore) i(vota) i(vdac) v(vref)
-.save @m.xbias.xm5.msky130_fd_pr__pfet_01v8[id] @m.xbias.xm6_1.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xbias.xm5.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xm6_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xm6_2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xm6_3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xm6_4.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 tran 20n 100u uic
@@ -32,13 +33,16 @@ meas tran ota avg i(vota) from=90u to=100u
 meas tran dac avg i(vdac) from=90u to=100u
 meas tran vref_v avg v(vref) from=90u to=100u
 meas tran kick avg @m.xbias.xm5.msky130_fd_pr__pfet_01v8[id] from=90u to=100u
-meas tran sense avg @m.xbias.xm6_1.msky130_fd_pr__pfet_01v8_lvt[id] from=90u to=100u
+meas tran sense1 avg @m.xbias.xm6_1.msky130_fd_pr__pfet_01v8_lvt[id] from=90u to=100u
+meas tran sense2 avg @m.xbias.xm6_2.msky130_fd_pr__pfet_01v8_lvt[id] from=90u to=100u
+meas tran sense3 avg @m.xbias.xm6_3.msky130_fd_pr__pfet_01v8_lvt[id] from=90u to=100u
+meas tran sense4 avg @m.xbias.xm6_4.msky130_fd_pr__pfet_01v8_lvt[id] from=90u to=100u
 meas tran supply avg i(vsup) from=90u to=100u
 
 let ib_core_na = core * 1e9
 let ib_ota_na = ota * 1e9
 let ib_dac_na = dac * 1e9
-let startup_na = (abs(kick) + abs(sense)) * 1e9
+let startup_na = (abs(kick) + abs(sense1 + sense2 + sense3 + sense4)) * 1e9
 let idd_ua = (-supply - core - ota - dac) * 1e6
 echo "ib_core_na = $&ib_core_na"
 echo "ib_ota_na = $&ib_ota_na"

@@ -34,8 +34,6 @@ Xcomp_buf comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-* at the default trtol the losing latch node dips far too low under 2 ns steps and the output latch glitches
-option trtol=1
 tran 2n 210u
 
 let diff = v(out) - v(vref)

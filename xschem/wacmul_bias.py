@@ -45,9 +45,10 @@ next_resistor = resistor_chain("r", 1, "rs", 8, 87.5, "n ut ln(8) over r sets ib
 
 # start-up
 cell.pfet("M5", "ng", "x", "VDD", "VDD", 0.42, 10, note="weak kick into ng while x is low")
-pmos_units("M6", "x", "pg", 1, "raises x once the loop runs")
+# four units and a smaller c1 cut the overshoot, which lasted until x turned m5 off
+pmos_units("M6", "x", "pg", 4, "four units, raise x soon after the loop runs")
 cell.nfet("M7", "x", "ng", "VSS", "VSS", 0.6, 20, note="pull-down of x, about 1 nA, w = 0.42 stalls ss at uic")
-cell.mim("C1", "x", "VSS", 10, 10, note="holds x low through the supply ramp")
+cell.mim("C1", "x", "VSS", 7, 7, note="100 fF, holds x low through the supply ramp")
 
 # outputs for core and ota, 200 nA each
 pmos_units("M8", "IB_CORE", "pg", 8, "eight units, twice the loop")
@@ -65,8 +66,9 @@ cell.pfet("M14", "IB_DAC", "pg", "VDD", "VDD", 1.86, UNIT_L, note="ptat share, 1
 pmos_units("M15", "IB_DAC", "pc", 1, "ctat share")
 
 # vref divider, symmetric pmos pair in own wells
-cell.pfet("M16", "vdiv", "vdiv", "VDD", "VDD", 0.42, 20, note="half of vdd, source-tied well")
-cell.pfet("M17", "VSS", "VSS", "vdiv", "vdiv", 0.42, 20, note="same as m16 so vdiv = vdd/2")
+# w = 0.42 at l = 20 takes a negative pclm at ss, so the pair sits in a bin with a fixed pclm
+cell.pfet("M16", "vdiv", "vdiv", "VDD", "VDD", 0.75, 20, note="half of vdd, source-tied well, 2 to 25 nA")
+cell.pfet("M17", "VSS", "VSS", "vdiv", "vdiv", 0.75, 20, note="same as m16 so vdiv = vdd/2")
 
 # vref buffer
 cell.nfet("M18_1", "tail", "ng", "VSS", "VSS", 16, 4, note="200 nA tail for a low output resistance")

@@ -10,26 +10,36 @@ cell = Cell("wacmul_core", [
     ("OUT", "out", "right"),
 ])
 
-LOOP = dict(w=16, l=3, nf=4)
+LOOP = dict(w=24, l=4, nf=6)
 CASCODE = dict(w=16, l=0.5, nf=2)
 INPUT = dict(w=16, l=4, nf=2)
-BIAS_N = dict(w=0.5, l=8)
-PMOS_UNIT = dict(w=2, l=4)
-FOLD = dict(w=0.5, l=8)
+BIAS_N = dict(w=2, l=20)
+PMOS_UNIT = dict(w=8, l=16)
+PMOS_STD = dict(w=2, l=20)
+FOLD = dict(w=0.5, l=20)
 
 
-def pmos_units(name, drain, gate, count, note):
+def pmos_units(name, drain, gate, count, note, model="pfet_01v8_lvt", size=PMOS_UNIT):
     # ratios come from repeated unit devices because nf changes the kit models' current per finger
     for index in range(1, count + 1):
-        cell.pfet(f"{name}_{index}", drain, gate, "VDD", "VDD", **PMOS_UNIT, model="pfet_01v8_lvt",
-                  note=note)
+        cell.pfet(f"{name}_{index}", drain, gate, "VDD", "VDD", **size, model=model, note=note)
+
+
+def nmos_stack(name, drain, gate, note):
+    # two devices in series give the 40 um channel, beyond the longest model bin
+    cell.nfet(f"{name}_1", drain, gate, f"{name.lower()}_mid", "VSS", **BIAS_N, note=note)
+    cell.nfet(f"{name}_2", f"{name.lower()}_mid", gate, "VSS", "VSS", **BIAS_N, note=note)
+
+
+def pmos_std(name, drain, gate, count, note):
+    pmos_units(name, drain, gate, count, note, model="pfet_01v8", size=PMOS_STD)
 
 
 # bias copies
-cell.nfet("MIB", "IB", "IB", "VSS", "VSS", **BIAS_N, note="terminates IB, strong inversion for low dibl")
-cell.nfet("MIBP", "bias_p", "IB", "VSS", "VSS", **BIAS_N, note="IB copy for the pmos master")
-pmos_units("MBP", "bias_p", "bias_p", 2, "pmos master, lvt for headroom at slow")
-pmos_units("MREF", "OUT", "bias_p", 2, "IB into OUT")
+nmos_stack("MIB", "IB", "IB", "terminates IB, 80 um2 strong inversion")
+nmos_stack("MIBP", "bias_p", "IB", "IB copy for the pmos master")
+pmos_std("MBP", "bias_p", "bias_p", 2, "pmos master, standard vt for matching")
+pmos_std("MREF", "OUT", "bias_p", 2, "IB into OUT")
 
 # zero complement
 cell.pfet("MZP", "zero_b", "ZERO", "VDD", "VDD", w=1, l=0.15, note="minimum inverter")
@@ -40,8 +50,8 @@ for k in (1, 2):
     pin, vin, dummy = f"IN{k}", f"vin{k}", f"dummy{k}"
     cell.nfet(f"MSW{k}", pin, "zero_b", vin, "VSS", w=1, l=0.15, note="pass in operation, few kohm on")
     cell.nfet(f"MSZ{k}", pin, "ZERO", dummy, "VSS", w=1, l=0.15, note="pass while zeroing, matches MSW")
-    pmos_units(f"MPI{k}", vin, "bias_p", 2, "200 nA input bias")
-    pmos_units(f"MPD{k}", dummy, "bias_p", 2, "same bias as the input")
+    pmos_std(f"MPI{k}", vin, "bias_p", 2, "200 nA input bias")
+    pmos_std(f"MPD{k}", dummy, "bias_p", 2, "same bias as the input")
     cell.nlvt(f"MNI{k}", vin, vin, "VSS", "VSS", **INPUT, note="weak inversion, rin under 400 kohm")
     cell.nlvt(f"MND{k}", dummy, dummy, "VSS", "VSS", **INPUT, note="copy of MNI so the pin level holds")
     cell.nlvt(f"MNO{k}", f"x{k}", vin, "VSS", "VSS", **INPUT, note="copy to own squarer")
@@ -50,7 +60,7 @@ for k in (1, 2):
 # squarer loops
 for n in (1, 2, 3):
     a, b, x, s, t, ib = f"a{n}", f"b{n}", f"x{n}", f"s{n}", f"t{n}", f"ib{n}"
-    cell.nlvt(f"MA{n}", a, a, s, "VSS", **LOOP, note="bias device, 48 um2 for matching")
+    cell.nlvt(f"MA{n}", a, a, s, "VSS", **LOOP, note="bias device, 96 um2 for matching")
     cell.nlvt(f"MB{n}", f"da{n}", a, x, "VSS", **LOOP, note="carries I4, weak inversion to 225 nA")
     cell.nlvt(f"MC{n}", b, b, x, "VSS", **LOOP, note="bias device, shares x with MB")
     cell.nlvt(f"MD{n}", f"db{n}", b, s, "VSS", **LOOP, note="carries I3, shares s with MA")
@@ -60,20 +70,20 @@ for n in (1, 2, 3):
     cell.nlvt(f"MDK{n}", t, f"cb{n}", f"db{n}", "VSS", **CASCODE, note="holds MD drain near b, dibl match")
     cell.nlvt(f"MS{n}", s, s, "VSS", "VSS", **INPUT, note="tail diode, sized like MNI")
     cell.nlvt(f"MX{n}", x, s, "VSS", "VSS", **INPUT, note="tail copy sets I4 - I3 = Ix")
-    pmos_units(f"MT{n}", t, t, 2, "loop sum T, moderate inversion")
+    pmos_units(f"MT{n}", t, t, 2, "loop sum T, 128 um2 units, lvt for headroom")
     pmos_units(f"MH{n}", ib, t, 1, "T/2 for the bias feedback")
-    cell.nfet(f"MK{n}", ib, "IB", "VSS", "VSS", **BIAS_N, note="IB copy, Ib = IB - T/2")
-    pmos_units(f"MP{n}", ib, ib, 1, "loop bias Ib")
-    pmos_units(f"MQA{n}", f"ca{n}", ib, 1, "Ib to MA")
-    pmos_units(f"MQB{n}", f"cb{n}", ib, 1, "Ib to MC")
+    nmos_stack(f"MK{n}", ib, "IB", "IB copy, Ib = IB - T/2")
+    pmos_std(f"MP{n}", ib, ib, 1, "loop bias Ib, standard vt for matching")
+    pmos_std(f"MQA{n}", f"ca{n}", ib, 1, "Ib to MA")
+    pmos_std(f"MQB{n}", f"cb{n}", ib, 1, "Ib to MC")
     pmos_units(f"MO{n}", "OUT" if n == 3 else "fold", t, 2, "T copy to the output")
-    pmos_units(f"MR{n}", x, "bias_p", 2, "cancels the input bias at x")
-pmos_units("MR4", "x3", "bias_p", 2, "second input bias at x3")
+    pmos_std(f"MR{n}", x, "bias_p", 2, "cancels the input bias at x")
+pmos_std("MR4", "x3", "bias_p", 2, "second input bias at x3")
 
 # output fold
+# the fold stays small because its pole lies in the T1 and T2 paths alone
 for index in (1, 2):
-    cell.nfet(f"MF_{index}", "fold", "fold", "VSS", "VSS", **FOLD,
-              note="strong inversion, fold sits near VREF")
+    cell.nfet(f"MF_{index}", "fold", "fold", "VSS", "VSS", **FOLD, note="strong inversion, 10 um2, fast fold")
     cell.nfet(f"MFO_{index}", "OUT", "fold", "VSS", "VSS", **FOLD, note="sinks T1 + T2 from OUT")
 
 # wiring

@@ -1,0 +1,45 @@
+# Design notes
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix that is in the design now. Figures come from `signoff sim` runs on the schematic.
+
+## Kit models
+
+**Device ratios set with nf were wrong.** A pfet_01v8_lvt of W = 4 with nf = 2 carried 2.5 times the current of W = 2 with nf = 1, and a pfet_01v8 at L = 1 with W = 5.6 and nf = 4 stopped the run with a negative u0. The kit picks a model bin from the total width and scales the parameters with the finger width. Every ratio in the design is now a count of identical unit devices with nf = 1.
+
+**Channel lengths beyond the model bins.** L = 36 and 40 um gave "could not find a valid modelname", because the kit's nfet and pfet bins end at L = 20 um. Every length is now 20 um or less.
+
+**Long standard-threshold PMOS mirrors ran far below their target.** A long-channel pfet_01v8 has a threshold near 1 V, and IB_CORE came out at 92 nA with such mirrors. The bias mirrors are pfet_01v8_lvt.
+
+**A narrow long nfet stopped the slow-corner start-up.** An nfet_01v8 of W = 0.42 and L = 20 stopped the ss transient from zero at its first timepoint ("Timestep too small"). W = 0.6 runs.
+
+## Bias
+
+**The start-up kick latched on.** The pull-down of the start-up control node took its gate from the node that the kick itself drove, so 18 uA of kick held the control node low for ever. The kick is now a weak device (0.42/10) and the pull-down is 1/80 of the loop device.
+
+**The CTAT branch saturated.** res_high_po is about 325 Ohm per square, so the first 370 kOhm branch asked for 900 nA. The branch is now about 3.1 MOhm.
+
+## Multiplier core
+
+**Drain-voltage mismatch inside the loops.** The I3 and I4 devices had about 0.9 V across them while the bias diodes had 0.42 V, and the lvt devices' drain-voltage dependence made I3·I4 about 1.23·Ib². Stacked-diode cascodes now hold the I3 and I4 drains at the diode level.
+
+**Fold error.** The T1 + T2 fold was an nfet of 4/2 with 0.58 V across its diode against 0.9 V on its copy, which gave -27 nA of offset and a 5% error in the square terms. The fold is now in strong inversion with L = 8.
+
+**Input and tail mirror error.** lvt devices at L = 2 shift about 0.3% per 10 mV of drain voltage, and the product was 9% of full scale nonlinear. L = 4 brought it to 3.3%.
+
+**Gain off-centre.** The IB copies at L = 4 ran about 5% high, which put the gain at 0.85 at typical and 0.650 at fast. The copies are now W = 0.5, L = 8, for 0.89 and 0.69.
+
+## Integrator and comparator
+
+**Reset switch nearly off at slow.** A standard-threshold switch of W = 0.42/0.84 with its channel at VREF (0.81 V at slow) was about 625 kOhm, a 25 mV drop at 40 nA. The switch is now lvt (nfet W = 1, pfet W = 2).
+
+**Slow recovery from saturation.** The first-stage node slews back from VDD after each saturated bit. A 0.5 uA tail with Cc = 0.5 pF took 2.5 us at slow. A 0.6 uA tail with Cc = 0.4 pF and a 1.2 uA second stage take 1.9 us.
+
+**Kickback set the comparator's decision.** Without input isolation the strobe kicked OUT by 30 mV against 2 mV on VREF, and the comparator decided low with OUT 21.7 mV above VREF. Each input now has 100 kOhm of res_high_po and 100 fF of MIM to ground, which supply the gate charge during the decision, and the offset with kickback is -3.6 mV at typical.
+
+## Whole circuit
+
+**Reset release raced a clock edge.** RST_N was released within 0.3 ns of a rising clock edge, so the logic's first cycle depended on the bridges' thresholds and the count read 314. The bench now releases RST_N half a cycle from an edge, and the count is 315.
+
+**The end of the schedule fell outside the run.** The bench's last schedule step was at the final timepoint, so the measurement could not find it. The run now goes 1 us beyond it.
+
+**The first bit clipped the offset before trim.** With a large offset the integrator leaves its swing a few microseconds into the first bit, and the slope was taken over points outside the swing. The slope is now taken only up to the last point inside it.
