@@ -22,8 +22,9 @@ the test or run that covers it now. Where that part is not built yet, a key with
      - high
      - Trim current (code - 32)·ILSB, keep rule "OUT above VREF", and a half-LSB cell switched into SUM
        at hand-over, which centres the residual on ±ILSB/2.
-     - ``top`` (offset row, every corner, five mismatch samples), ``dac_dc`` (``half_na``), the search
-       test ``tests/cal_search_tb.sv``. The logic bench case that sweeps the offset across one LSB is
+     - ``top`` (offset row, every corner, five mismatch samples), the search test
+       ``tests/cal_search_tb.sv``, and ``dac_dc`` (``half_na``), which is run by hand because no row
+       reads it. The logic bench case that sweeps the offset across one LSB is
        listed as ``logic_bench``.
    * - R2
      - Source shunts returned to VSS carry 3 to 50 nA of DC only when ZERO is low, which adds 0.2 to
@@ -69,8 +70,10 @@ the test or run that covers it now. Where that part is not built yet, a key with
      - medium
      - VREF has a current of its own and a MIM decoupling capacitor, and the comparator budget includes
        kickback.
-     - ``comp_offset`` drives the comparator from the real integrator output and the real VREF and
-       prints the decision offset with kickback and each input's step, and the offset row.
+     - The project's row ``comp_offset`` (within ±0.3 nA at the integrator input, five mismatch
+       samples, every corner): the bench drives the comparator from the real integrator output and the
+       real VREF and prints the decision offset with kickback and each input's step. Also the offset
+       row.
    * - R8
      - A top run covers about 520 us with 1,040 clock edges, so 18 top runs and a planted fault aimed at a
        top row would take CI to 30 to 60 minutes.
@@ -84,9 +87,11 @@ the test or run that covers it now. Where that part is not built yet, a key with
      - high
      - The trim DAC runs from a temperature-flat reference (a PTAT and a CTAT current, both over
        res_high_po), while the core keeps its PTAT IB.
-     - ``dac_dc`` prints the drift of the full-scale trim current from 0 to 70 C beside that of the
-       core's IB. The run that calibrates at 0 C and reads the offset at 70 C with the same code, and
-       the reverse, is listed as ``cal_warmup``.
+     - The project's row ``cal_warmup`` (at most 1.5 nA, five mismatch samples, every corner): the
+       ``cal_warmup`` bench searches the trim code at DC at 0 C, reads the residual at 70 C with the
+       same code, and the reverse. ``dac_dc``, run by hand, prints the drift of the full-scale trim current
+       from 0 to 70 C beside that of the core's IB. The same run on the whole circuit is listed as
+       ``warmup_top``.
    * - R10
      - The gain is 1/(2·IB), and most of its ±35% window goes to the bias spread. A core bench fed from
        an ideal 200 nA reads a gain near one at every corner, so the gain row could pass while the real

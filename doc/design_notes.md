@@ -28,6 +28,12 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **Gain off-centre.** The IB copies at L = 4 ran about 5% high, which put the gain at 0.85 at typical and 0.650 at fast. The copies are now W = 0.5, L = 8, for 0.89 and 0.69.
 
+**Offset before trim beyond the trim range.** In the first whole-circuit run two of five mismatch samples at typical had an offset before trim beyond -32 nA, and the search ended at code 63 with the integrator saturated. The kit gives pfet_01v8_lvt a threshold mismatch slope of 10.9 mV·um, twice that of pfet_01v8 and three times that of nfet_01v8, and the mirrors were 8 um² lvt devices in weak inversion. The share of each device type was found by zeroing the mismatch of the others: lvt PMOS 8.5 nA, lvt NMOS 4.5 nA, standard PMOS 3.2 nA, standard NMOS 2.1 nA at typical. The bias, Ib and input-bias mirrors are now pfet_01v8 units of 2/20, the T copies lvt units of 8/16, the loop devices 96 um² and the IB copies two nfet_01v8 of 2/20 in series. The sigma fell from about 30 nA to about 10 nA, and every sample since has been inside the trim range.
+
+**A large fold cost THD.** A fold of 80 um² stacks put a pole near 300 kHz in the T1 and T2 paths only, so the paths into the output differed in phase at 40 kHz and THD rose to 3.0%. The fold stays a small strong-inversion device (0.5/20).
+
+**A systematic offset that follows IB undid the warm-up fix.** The first core had -5.5 nA of systematic offset at 0 C and -7.5 nA at 70 C, which scales with the PTAT IB, so against the temperature-flat trim current a warm-up after calibration left 2.2 nA (``cal_warmup`` at typical). With the systematic offset cut to -1.4 nA the worst case over five samples is 1.09 nA at typical and 1.29 nA at slow.
+
 ## Integrator and comparator
 
 **Reset switch nearly off at slow.** A standard-threshold switch of W = 0.42/0.84 with its channel at VREF (0.81 V at slow) was about 625 kOhm, a 25 mV drop at 40 nA. The switch is now lvt (nfet W = 1, pfet W = 2).
@@ -35,6 +41,14 @@ Each entry is a failure met while the first circuit was built, with its cause an
 **Slow recovery from saturation.** The first-stage node slews back from VDD after each saturated bit. A 0.5 uA tail with Cc = 0.5 pF took 2.5 us at slow. A 0.6 uA tail with Cc = 0.4 pF and a 1.2 uA second stage take 1.9 us.
 
 **Kickback set the comparator's decision.** Without input isolation the strobe kicked OUT by 30 mV against 2 mV on VREF, and the comparator decided low with OUT 21.7 mV above VREF. Each input now has 100 kOhm of res_high_po and 100 fF of MIM to ground, which supply the gate charge during the decision, and the offset with kickback is -3.6 mV at typical.
+
+**The StrongARM decided inside one time step at fast.** With a strong tail the latch resolved in well under 1 ns, and the default step control gave the wrong decision even with 60 mV at the input. A weak tail (0.42/8) and about 50 fF of MIM on each latch node spread the decision over about 10 ns.
+
+**The output latch was flipped by the solver.** A NAND set-reset latch of minimum devices resolves in picoseconds, and one 2 ns step landed it in its other stable state, so COMP glitched low on some strobes. Strong set and reset devices over weak, long keeper inverters replaced it, with a low-threshold inverter on each latch node so that the losing side's dip never reaches the latch.
+
+**A bias device left the model's valid range at ss.** A pfet_01v8 of 0.42/20 lies in a bin whose output-conductance terms go negative at ss ("Pclm not positive"), and the run only went on because the model check was off. The pair is now 0.75/20.
+
+**Slow bias start-up.** The start-up kick kept the loop overshot at about 316 nA until its control node rose, and the bias settled in 24 us at typical against a 20 us budget. A stronger sense leg and a smaller hold capacitor bring it to 16.5 us.
 
 ## Whole circuit
 
