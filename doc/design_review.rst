@@ -34,7 +34,9 @@ the test or run that covers it now. Where that part is not built yet, a key with
        and every bench returns its source resistance to VIN (100 MOhm at top level, 1 GOhm in the core
        benches).
      - ``top`` prints the DC current in each shunt during and after calibration (``shunt1_na``,
-       ``shunt2_na``, ``shunt1_cal_na``, ``shunt2_cal_na``), and the offset row.
+       ``shunt2_na``, ``shunt1_cal_na``, ``shunt2_cal_na``), and the offset row. The two agree within
+       0.04 nA in every run. Against a fixed 0.35 V return the shunts carry up to 0.49 nA at slow,
+       over the 0.2 nA target, because the input level moves with the corner (see the design notes).
    * - R3
      - If squarer 3 takes a copy of loop 1's output, its path lags by a loop node and a mirror, about
        0.42 us, which gives 2.7% THD at typical and 3 to 4% at slow.
@@ -79,7 +81,8 @@ the test or run that covers it now. Where that part is not built yet, a key with
        top row would take CI to 30 to 60 minutes.
      - low
      - Planted circuit faults aim at the block benches, and the top bench's minutes follow a timed run.
-     - ``.ci/run`` prints its run time. The planted faults are listed as ``faults``.
+     - ``.ci/run`` prints its run time. One top run at typical takes 93 s on one thread. The planted
+       faults are listed as ``fault_circuit``, ``fault_model``, ``fault_layout`` and ``fault_logic``.
    * - R9
      - The offset before trim comes from threshold mismatch, δT = IB·ΔV/(4·n·UT) = ΔV·ln(K)/(4·R),
        which does not change with temperature. A PTAT trim current set at 0 C grows by 343/273 at

@@ -18,7 +18,26 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is extracted yet), in the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-23, at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
+
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| linearity error | ≤ 3 %FS | 1.81 %FS | slow | core_dc |
+| gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.763 to 1.231 | fast, slow | core_dc |
+| THD | ≤ 3 % (1.5 % typical, stretch) | 1.30 % (0.98 % typical) | slow | core_thd |
+| bandwidth, slow at 70 C | ≥ 200 kHz | 410 kHz | slow | core_ac |
+| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.70 nA (0.50 nA typical) | fast, sample 4 | top |
+| offset before trim | reported | −12.1 to +5.8 nA | fast, typical | top |
+| calibration | ≤ 320 cycles | 315 cycles | every run | top |
+| pilot error, typical | ≤ 6 %FS | 2.12 %FS | typical | top |
+| pilot error | ≤ 13 %FS | 6.04 %FS | fast | top |
+| supply current, typical | ≤ 12 uA | 7.56 uA | typical | top |
+| integrator phase margin | ≥ 55° | 62.8° | fast | ota_loop |
+| bias start-up | ≤ 50 us | 18.6 us | slow | bias_start |
+| offset after a 0 to 70 C warm-up, and back | ≤ 1.5 nA | 0.79 nA | typical, sample 5 | cal_warmup |
+| comparator offset with kickback, at the integrator input | ±0.3 nA | 0.118 nA | typical, sample 3 | comp_offset |
+
+The last two rows are the project's own. The real-number model, the logic's self-checking bench, reset test and flow are not built yet, so their rows are open in `signoff/pending`, and the verdict is SIGNOFF OPEN. Supply current in the top run is 6.2 uA at slow and 9.8 uA at fast.
 
 ## Blocks
 
@@ -49,4 +68,4 @@ The tests (measurement and logic tests, then `signoff run` whole):
 
     make check
 
-RUN_TIME
+One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took 93 s on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The whole sign-off took 4 min 55 s on 8 cores.

@@ -30,6 +30,14 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **Offset before trim beyond the trim range.** In the first whole-circuit run two of five mismatch samples at typical had an offset before trim beyond -32 nA, and the search ended at code 63 with the integrator saturated. The kit gives pfet_01v8_lvt a threshold mismatch slope of 10.9 mV·um, twice that of pfet_01v8 and three times that of nfet_01v8, and the mirrors were 8 um² lvt devices in weak inversion. The share of each device type was found by zeroing the mismatch of the others: lvt PMOS 8.5 nA, lvt NMOS 4.5 nA, standard PMOS 3.2 nA, standard NMOS 2.1 nA at typical. The bias, Ib and input-bias mirrors are now pfet_01v8 units of 2/20, the T copies lvt units of 8/16, the loop devices 96 um² and the IB copies two nfet_01v8 of 2/20 in series. The sigma fell from about 30 nA to about 10 nA, and every sample since has been inside the trim range.
 
+**The input copies read low at slow.** This was the main odd-order error, 6.7% of full scale at slow. The drains of the two input copies sit at the squarer's source node x, which falls as the input rises, while the input diode rises, and at Ix = 200 nA in squarer 3 the copies read 1.5% low (about 7.6 nA). An input error δ moves T by Ix·δ/(2·IB), so squarer 3 needs its input correct to about 0.1%. Every input copy and tail copy now has a low-voltage nfet cascode, biased from its own narrow diode so that the mirror drains sit 0.15 to 0.2 V up. A first bias diode of 1/4 left the drains at 80 mV and the copies still 0.14% low.
+
+**Loop devices in moderate inversion compressed the square.** With W/L = 6 the product I3·I4 read 13% below Ib² at I4 = 230 nA at slow, an error that falls only with the square root of the inversion level. The loop devices are now W/L = 96 at the same 96 um², and the error is about 4%. Linearity is 0.98, 1.81 and 0.44% of full scale at typical, slow and fast.
+
+**The T copies carried the systematic offset.** The half-T copy read 1.6% high and the output copies 0.4 to 1.7% high, because their drains sat at other voltages than the T diode's. Low-voltage pfet cascodes on the T mirror bring every copy within 0.1%, and the systematic offset is now -0.44, +0.42 and -1.48 nA at typical, slow and fast.
+
+**Open: linearity under mismatch.** With ten mismatch samples at typical, the core's linearity error is 11 to 34% of full scale, while the row, which is judged without mismatch, reads 0.98%. The error is mostly terms linear in one input, from the current mismatch of the weak-inversion input copies (16/4 lvt, about 2% per copy), which calibration at zero input does not remove. Integration over whole pilot periods cancels such terms for a pilot band with no DC. The top bench's mismatch samples read a pilot error of 1.5 to 4.0% of full scale at typical and at most 8.4% at slow and fast, against 6% and 13%. The real-number model must carry these terms if it is fitted on a mismatched core. No change has been made for it yet.
+
 **A large fold cost THD.** A fold of 80 um² stacks put a pole near 300 kHz in the T1 and T2 paths only, so the paths into the output differed in phase at 40 kHz and THD rose to 3.0%. The fold stays a small strong-inversion device (0.5/20).
 
 **A systematic offset that follows IB undid the warm-up fix.** The first core had -5.5 nA of systematic offset at 0 C and -7.5 nA at 70 C, which scales with the PTAT IB, so against the temperature-flat trim current a warm-up after calibration left 2.2 nA (``cal_warmup`` at typical). With the systematic offset cut to -1.4 nA the worst case over five samples is 1.09 nA at typical and 1.29 nA at slow.
@@ -57,3 +65,6 @@ Each entry is a failure met while the first circuit was built, with its cause an
 **The end of the schedule fell outside the run.** The bench's last schedule step was at the final timepoint, so the measurement could not find it. The run now goes 1 us beyond it.
 
 **The first bit clipped the offset before trim.** With a large offset the integrator leaves its swing a few microseconds into the first bit, and the slope was taken over points outside the swing. The slope is now taken only up to the last point inside it.
+
+**Open: shunt current at the corners.** The top bench returns both 100 MOhm source shunts to a fixed 0.35 V, while the input level is 0.36 V at typical, 0.40 V at slow and 0.32 V at fast, so the shunts carry 0.14, 0.49 and -0.29 nA against a design target of 0.2 nA. Because zeroing holds the pin at the same level, the shunt current during calibration equals that after it within 0.04 nA in every run of the sign-off, and calibration removes it. The input level and its spread are to be stated in the datasheet.
+
