@@ -92,24 +92,25 @@ def capacitance(time, voltage, current, start=0.2e-6, stop=0.8e-6):
     return value
 
 
-def slope_current(time, out, cap, start, stop, low, high):
-    """Current into SUM from the integrator slope, with OUT inside its swing."""
+def swing_window(time, out, start, stop, low, high):
     window = (time >= start) & (time <= stop)
     if numpy.count_nonzero(window) < 5:
-        raise MeasurementError("slope window not resolved")
+        raise MeasurementError(f"window from {start * 1e6:.1f} us not resolved")
     if numpy.any(out[window] < low) or numpy.any(out[window] > high):
         raise MeasurementError(f"OUT leaves its swing between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
+    return window
+
+
+def slope_current(time, out, cap, start, stop, low, high):
+    """Current into SUM from the integrator slope, with OUT inside its swing."""
+    window = swing_window(time, out, start, stop, low, high)
     slope = numpy.polyfit(time[window], out[window], 1)[0]
     # a net current into SUM makes OUT fall
     return -cap * slope
 
 
 def integrated_current(time, out, cap, start, stop, low, high):
-    window = (time >= start) & (time <= stop)
-    if numpy.count_nonzero(window) < 5:
-        raise MeasurementError("pilot window not resolved")
-    if numpy.any(out[window] < low) or numpy.any(out[window] > high):
-        raise MeasurementError(f"OUT leaves its swing between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
+    swing_window(time, out, start, stop, low, high)
     step = value_at(time, out, stop) - value_at(time, out, start)
     return -cap * step / (stop - start)
 
