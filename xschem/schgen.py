@@ -109,7 +109,7 @@ class Cell:
         lines = [
             "v {xschem version=3.4.7 file_version=1.2}",
             "G {}",
-            'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+            f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\ngenerated="by xschem/{self.name}.py"\n}}',
             "V {}", "S {}", "E {}",
             f"B 4 {-half_width} {-half_height} {half_width} {half_height} {{}}",
             f"T {{@symname}} {-half_width + 10} {half_height + 10} 0 0 0.3 0.3 {{}}",

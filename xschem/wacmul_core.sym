@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generated="by xschem/wacmul_core.py"
 }
 V {}
 S {}
