@@ -18,6 +18,10 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **The CTAT branch saturated.** res_high_po is about 325 Ohm per square, so the first 370 kOhm branch asked for 900 nA. The branch is now about 3.1 MOhm.
 
+## Trim DAC
+
+**Open: DNL at fast.** The M-2M ladder of 1.2/16 pfet_01v8_lvt units divides unevenly in the kit's models, and the low bits run up to 9% heavy, so the largest DNL is 0.18, 0.23 and 0.303 LSB at typical, slow and fast against a 0.3 LSB budget (`dac_dc`, run by hand). A 4/16 unit made it worse (0.59 at typical), 2/16 moved the worst case to slow (0.34), and cascodes scaled to each leg's current made it worse. The HALF step is 0.57 LSB. No mismatch run of the ladder has been made.
+
 ## Multiplier core
 
 **Drain-voltage mismatch inside the loops.** The I3 and I4 devices had about 0.9 V across them while the bias diodes had 0.42 V, and the lvt devices' drain-voltage dependence made I3·I4 about 1.23·Ib². Stacked-diode cascodes now hold the I3 and I4 drains at the diode level.
