@@ -8,7 +8,6 @@ import numpy
 FULL_SCALE = 25e-9
 PILOT_PRODUCT = 5e-9
 SHUNT_OHMS = 100e6
-CLOCK_PERIOD = 1e-6
 QUIET_SETTLE = 5e-6
 RESET_SETTLE = 1e-6
 SWING_MARGIN = 0.3
@@ -129,13 +128,17 @@ def linear_part(time, out, start, stop, low, high):
     return end
 
 
-def trim_code(data, when):
-    vdd = value_at(data["time"], data["v(rst_n)"], when)
+def trim_code(data, when, threshold):
     code = 0
     for bit in range(5, -1, -1):
         level = value_at(data["time"], data[f"v(trim{bit})"], when)
-        code = 2 * code + (1 if level > vdd / 2 else 0)
+        code = 2 * code + (1 if level > threshold else 0)
     return code
+
+
+def time_average(time, signal, window):
+    weights = numpy.gradient(time[window])
+    return float(numpy.sum(signal[window] * weights) / numpy.sum(weights))
 
 
 def measure(data):
@@ -161,7 +164,7 @@ def measure(data):
     strobe = first_after(rising_edges(time, data["v(clk_comp)"], vdd / 2), integrate)
     start = integrate + RESET_SETTLE
     end = linear_part(time, data["v(out)"], start, strobe, low, high)
-    trial = trim_code(data, start + 1e-6)
+    trial = trim_code(data, start + 1e-6, vdd / 2)
     # the trial code adds (code - 32) LSB of 1 nA, nothing for the first trial at 32
     untrimmed = slope_current(time, data["v(out)"], cap, start, end, low, high)
     figures["offset_untrimmed_na"] = untrimmed * 1e9 - (trial - 32)
@@ -175,7 +178,7 @@ def measure(data):
     stop = first_after(rising_edges(time, phase, 3.5), anti_phase)
     if done >= quiet:
         raise MeasurementError("calibration still running when the inputs go quiet")
-    figures["trim_code"] = trim_code(data, quiet)
+    figures["trim_code"] = trim_code(data, quiet, vdd / 2)
 
     # residual offset with both inputs at zero
     offset = slope_current(time, data["v(out)"], cap, quiet + QUIET_SETTLE, in_phase, low, high)
@@ -192,17 +195,15 @@ def measure(data):
 
     # supply current in normal operation
     after = (time >= quiet) & (time <= stop)
-    weights = numpy.gradient(time[after])
-    figures["idd_ua"] = -float(numpy.sum(data["i(vdd_ip)"][after] * weights) / numpy.sum(weights)) * 1e6
+    figures["idd_ua"] = -time_average(time, data["i(vdd_ip)"], after) * 1e6
 
     # source shunt currents, during calibration and after it
+    during = (time >= release) & (time <= done)
+    quiet_window = (time >= quiet) & (time <= in_phase)
     for number in (1, 2):
         drop = data[f"v(in{number})"] - data["v(vin)"]
-        during = (time >= release) & (time <= done)
-        quiet_window = (time >= quiet) & (time <= in_phase)
-        for name, window in ((f"shunt{number}_cal_na", during), (f"shunt{number}_na", quiet_window)):
-            weights = numpy.gradient(time[window])
-            figures[name] = float(numpy.sum(drop[window] * weights) / numpy.sum(weights)) / SHUNT_OHMS * 1e9
+        figures[f"shunt{number}_cal_na"] = time_average(time, drop, during) / SHUNT_OHMS * 1e9
+        figures[f"shunt{number}_na"] = time_average(time, drop, quiet_window) / SHUNT_OHMS * 1e9
     return figures
 
 

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -20,6 +21,12 @@ def sine_record(second, third, step=50e-9, offset=-5e-9):
     value = (offset + 25e-9 * numpy.sin(omega * time) + second * numpy.cos(2 * omega * time)
              + third * numpy.sin(3 * omega * time))
     return time, value
+
+
+def run_on_case(name):
+    with tempfile.TemporaryDirectory() as folder:
+        shutil.copy(os.path.join(CASES, name), os.path.join(folder, "core_thd.txt"))
+        return run_script(folder)
 
 
 def run_script(folder):
@@ -81,22 +88,12 @@ class BadInput(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
     def test_garbled_file_exits_nonzero(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(CASES, "core_thd_garbled.txt")) as source:
-                text = source.read()
-            with open(os.path.join(folder, "core_thd.txt"), "w") as target:
-                target.write(text)
-            result = run_script(folder)
+        result = run_on_case("core_thd_garbled.txt")
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("thd_pct", result.stdout)
 
     def test_good_file_prints_figure(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(CASES, "core_thd_known.txt")) as source:
-                text = source.read()
-            with open(os.path.join(folder, "core_thd.txt"), "w") as target:
-                target.write(text)
-            result = run_script(folder)
+        result = run_on_case("core_thd_known.txt")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertRegex(result.stdout, r"^thd_pct = 2\.23\d\d$")
 
