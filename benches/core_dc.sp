@@ -55,6 +55,13 @@ let y = iout - iout[40]
 let k = mean(x * y) / mean(x * x)
 
 let linearity_pct = vecmax(abs(y - k * x)) / 25e-9 * 100
+
+* feedthrough, the part of the output linear in one input alone, at full scale
+* a, b and a*b are orthogonal on the symmetric grid, so each fit stands alone
+let f1 = mean(a * y) / mean(a * a)
+let f2 = mean(b * y) / mean(b * b)
+let feedthrough1_pct = abs(f1) * 100e-9 / 25e-9 * 100
+let feedthrough2_pct = abs(f2) * 100e-9 / 25e-9 * 100
 let k_norm = k * 400e-9
 let offset_na = iout[40] * 1e9
 let vin_v = v(in1)[40]
@@ -64,6 +71,8 @@ let vin_swing_mv = 500 * (swing1 + swing2 + abs(swing1 - swing2))
 echo "linearity_pct = $&linearity_pct"
 echo "k_norm = $&k_norm"
 echo "offset_na = $&offset_na"
+echo "feedthrough1_pct = $&feedthrough1_pct"
+echo "feedthrough2_pct = $&feedthrough2_pct"
 echo "vin_v = $&vin_v"
 echo "vin_swing_mv = $&vin_swing_mv"
 .endc

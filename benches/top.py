@@ -193,6 +193,11 @@ def measure(data):
     error = max(abs(product_in - PILOT_PRODUCT), abs(product_anti + PILOT_PRODUCT))
     figures["pilot_error_pct"] = 100 * error / FULL_SCALE
 
+    # offset with the pilot reference on, which calibration at zero input does not see
+    pilot_offset = (product_in + product_anti) / 2 - offset
+    figures["pilot_offset_signed_na"] = pilot_offset * 1e9
+    figures["pilot_offset_na"] = abs(pilot_offset) * 1e9
+
     # supply current in normal operation
     after = (time >= quiet) & (time <= stop)
     figures["idd_ua"] = -time_average(time, data["i(vdd_ip)"], after) * 1e6

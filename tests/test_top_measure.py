@@ -106,6 +106,16 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(first["pilot_error_pct"], 4.0, places=1)
         self.assertAlmostEqual(second["pilot_error_pct"], 4.0, places=1)
 
+    def test_offset_with_the_pilot_on(self):
+        figures = top.measure(synthetic_run(offset=0.2e-9, pilot_in=6.0e-9, pilot_anti=-4.0e-9))
+        self.assertAlmostEqual(figures["pilot_offset_signed_na"], 0.8, places=2)
+        self.assertAlmostEqual(figures["pilot_offset_na"], 0.8, places=2)
+
+    def test_negative_offset_with_the_pilot_on(self):
+        figures = top.measure(synthetic_run(offset=-0.2e-9, pilot_in=4.0e-9, pilot_anti=-6.0e-9))
+        self.assertAlmostEqual(figures["pilot_offset_signed_na"], -0.8, places=2)
+        self.assertAlmostEqual(figures["pilot_offset_na"], 0.8, places=2)
+
     def test_swapped_pilot_sign_fails_the_row(self):
         figures = top.measure(synthetic_run(pilot_in=-5.0e-9, pilot_anti=5.0e-9))
         self.assertAlmostEqual(figures["pilot_error_pct"], 40.0, places=1)
