@@ -37,7 +37,7 @@ Xbufh dh 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 let high = @vsup[dc]
 * results live in the const plot, which every op can reach
 let itrim = vector(64)
-let saved = vector(6)
+let saved = vector(7)
 let code = 0
 while code < 64
   let bit5 = floor(code / 32) % 2
@@ -63,14 +63,15 @@ while code < 64
   let code = code + 1
 end
 
-* half step at code 32
-alter vb5 dc = $&high
+* top of the range with half, then the half step at code 32
+alter vhalf dc = $&high
+op
+let saved[6] = i(vsum)
 alter vb4 dc = 0
 alter vb3 dc = 0
 alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
-alter vhalf dc = $&high
 op
 let saved[0] = i(vsum)
 alter vhalf dc = 0
@@ -99,20 +100,22 @@ let step = itrim[1,63] - itrim[0,62]
 let dnl = step / lsb - 1
 let ramp = vector(64)
 let inl = (itrim - itrim[0] - ramp * lsb) / lsb
-let lsb_na = lsb * 1e9
+let ilsb_na = lsb * 1e9
 let dnl_lsb = vecmax(abs(dnl))
 let inl_lsb = vecmax(abs(inl))
 let zero_na = itrim[32] * 1e9
 let half_na = (saved[0] - itrim[32]) * 1e9
-let fs_low_na = itrim[0] * 1e9
-let fs_high_na = itrim[63] * 1e9
-echo "lsb_na = $&lsb_na"
+let half_lsb = half_na / ilsb_na
+let range_lo_na = itrim[0] * 1e9
+let range_hi_na = saved[6] * 1e9
+echo "ilsb_na = $&ilsb_na"
 echo "dnl_lsb = $&dnl_lsb"
 echo "inl_lsb = $&inl_lsb"
 echo "zero_na = $&zero_na"
 echo "half_na = $&half_na"
-echo "fs_low_na = $&fs_low_na"
-echo "fs_high_na = $&fs_high_na"
+echo "half_lsb = $&half_lsb"
+echo "range_lo_na = $&range_lo_na"
+echo "range_hi_na = $&range_hi_na"
 let trim_drift_pct = (saved[3] / saved[1] - 1) * 100
 let ib_core_drift_pct = (saved[4] / saved[2] - 1) * 100
 echo "trim_drift_pct = $&trim_drift_pct"
