@@ -16,6 +16,7 @@ cell = Cell("wacmul_dac", [
 UNIT_W, UNIT_L = 1, 20
 PMOS_W, PMOS_L = 2, 20
 CASCODE_W, CASCODE_L = 1, 2
+BIAS_W, BIAS_L = 1, 4
 SPLIT_W, SPLIT_L = 2, 20
 WIDE_W, WIDE_L = 10, 0.5
 SWITCH_W, SWITCH_L = 0.42, 0.5
@@ -99,12 +100,25 @@ cell.pfet("MPMOS_DIODE", "pmos_gate", "pmos_gate", "VDD", "VDD", PMOS_W, PMOS_L,
 pmos_units("MFIXED", "OUT", 4, note="four pmos units, 32 lsb into out")
 
 # cascode bias
-cell.pfet("MPMOS_CASCODE", "cascode_gate", "pmos_gate", "VDD", "VDD", PMOS_W, PMOS_L,
-          note="8 lsb for the cascode bias")
+# the bias takes its current from ib through a mirror of its own. Fed from the pmos mirror of the fixed
+# source, the cascode gate and that mirror held each other off after a supply ramp.
+units("start", "bias_gate", 8, note="eight units, 8 lsb, pulls bias_gate down within a few us")
+cell.pfet("MBIAS_DIODE", "bias_gate", "bias_gate", "VDD", "VDD", BIAS_W, BIAS_L, note="short, ratio not critical")
+cell.pfet("MBIAS", "cascode_gate", "bias_gate", "VDD", "VDD", BIAS_W, BIAS_L, note="copy, about 8 na")
 cell.nfet("MCASCODE_DIODE", "cascode_gate", "cascode_gate", "cascode_foot", "VSS", CASCODE_W, CASCODE_L,
           note="same device as the cascodes")
 cell.nfet("MFOOT", "cascode_foot", "cascode_foot", "VSS", "VSS", WIDE_W, WIDE_L,
           note="wide, holds the unit drains about 0.25 v up")
+
+# power-up kick
+# the supply ramp lifts kick through the capacitor, which charges the ib line and pulls both pmos gates
+# down until the line turns the sense device on. Each node then settles from the strong side, where its
+# own diode is fast, since 58 nA into the 6 pF line took about 50 us at slow.
+cell.mim("CKICK", "VDD", "kick", 7, 7, note="100 fF, about 18 na during a 10 us ramp")
+cell.nfet("MSENSE", "kick", "IB", "VSS", "VSS", 2, 0.5, note="80 times the unit density, trips 0.1 v under the final line")
+cell.nfet("MKICK_LINE", "VDD", "kick", "IB", "VSS", 1, 0.5, note="follower, microamps into the line")
+cell.nfet("MKICK_BIAS", "bias_gate", "kick", "VSS", "VSS", 0.42, 1, note="pulls bias_gate down")
+cell.nfet("MKICK_PMOS", "pmos_gate", "kick", "VSS", "VSS", 0.42, 1, note="pulls pmos_gate down")
 
 # thermometer decoder of the top three bits
 nor("THERMO1", ["B5", "B4", "B3"], "thermo1_n")
