@@ -103,3 +103,36 @@ the test or run that covers it now. Where that part is not built yet, a key with
      - ``core_dc``, ``core_thd`` and ``core_ac`` take IB from the transistor-level ``wacmul_bias`` at the
        same corner, resistor corner included. The model's core sweep must do the same.
      - ``core_dc`` (gain row, every corner). The model is listed as ``model``.
+   * - R11
+     - Eight mismatch samples of ``dac_dc`` at typical gave a worst DNL of 0.32 to 0.92 LSB (0.18
+       without mismatch), worst at the step from 31 to 32, where small offsets end the search. At fast a
+       step of 1.9 LSB leaves -1.52 nA before any comparator error.
+     - high
+     - The M-2M ladder of small lvt units is replaced by a sink array of identical nfet_01v8 units of
+       20 um², with seven unary segments of eight units for the top three bits and 4, 2 and 1 units for
+       the low bits, so no step carries at mid-scale. Each group has a cascode and a steering pair.
+     - The project's row ``dac_dnl`` (at most 0.3 LSB, five mismatch samples, every corner), worst
+       0.19 LSB at slow. Eight samples at each corner and at slow, 70 C and fast, 0 C read at most
+       0.24 LSB (see the design notes).
+   * - R12
+     - ILSB is 0.84 to 1.21 nA over corners and crossings, so the trim range with high resistors is
+       about -27 to +26 nA against ±32 nA in the specification's text. The offset before trim follows
+       1/R as ILSB does, but nothing stated or checked the range.
+     - medium
+     - ILSB stays IB_DAC/64, so the range covers the same number of sigmas at every corner.
+       ``dac_dc`` prints ``ilsb_na`` and the range as ``range_lo_na`` (code 0) and ``range_hi_na``
+       (code 63 with HALF), to be stated per corner in the datasheet. No mismatch sample may end at
+       code 0 or 63.
+     - ``dac_dc`` under mismatch at every corner and crossing (ILSB 0.84 to 1.17 nA, range down to
+       -27.1 to +26.4 nA at slow, 70 C), and the trim code that ``top`` prints in every sample. The
+       datasheet is listed as ``datasheet``.
+   * - R22
+     - After the HALF step the worst residual is (0.5 + DNL)·ILSB. With DNL = 0.5 LSB and ILSB =
+       1.2 nA that is 1.2 nA before the read path and the shunt, which puts the offset row at its limit.
+     - high
+     - DNL at most 0.3 LSB and HALF within 0.5 ± 0.05 LSB under mismatch at every corner. HALF is one
+       unit split by a matched pair whose drains are held at the same level, and a fixed half LSB on
+       OUT keeps code 32 at zero.
+     - The project's rows ``dac_dnl`` and ``dac_half`` (0.45 to 0.55 LSB, five mismatch samples, every
+       corner, 0.505 to 0.524 LSB), and the offset row of ``top``. One whole-circuit run at typical
+       without mismatch ends at code 32 after 315 cycles with 0.04 nA of offset.

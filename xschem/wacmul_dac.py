@@ -41,7 +41,7 @@ def cascode(group, drain, note=""):
 
 
 def switches(group, on, off, note=""):
-    # a group that is on sends its current to VDD, so it no longer sinks from OUT
+    # a group that is on sends its current to vdd and no longer sinks from out
     cell.nfet(f"MDUMP_{group.upper()}", "VDD", on, f"{group}_steer", "VSS", SWITCH_W, SWITCH_L, note=note)
     cell.nfet(f"MOUT_{group.upper()}", "OUT", off, f"{group}_steer", "VSS", SWITCH_W, SWITCH_L)
 
@@ -100,7 +100,7 @@ cell.pfet("MPMOS_DIODE", "pmos_gate", "pmos_gate", "VDD", "VDD", PMOS_W, PMOS_L,
 pmos_units("MFIXED", "OUT", 4, note="four pmos units, 32 lsb into out")
 
 # cascode bias
-# the bias takes its current from ib through a mirror of its own. Fed from the pmos mirror of the fixed
+# the bias takes its current from ib through a mirror of its own. fed from the mirror of the fixed
 # source, the cascode gate and that mirror held each other off after a supply ramp.
 units("start", "bias_gate", 8, note="eight units, 8 lsb, pulls bias_gate down within a few us")
 cell.pfet("MBIAS_DIODE", "bias_gate", "bias_gate", "VDD", "VDD", BIAS_W, BIAS_L, note="short, ratio not critical")
@@ -108,12 +108,12 @@ cell.pfet("MBIAS", "cascode_gate", "bias_gate", "VDD", "VDD", BIAS_W, BIAS_L, no
 cell.nfet("MCASCODE_DIODE", "cascode_gate", "cascode_gate", "cascode_foot", "VSS", CASCODE_W, CASCODE_L,
           note="same device as the cascodes")
 cell.nfet("MFOOT", "cascode_foot", "cascode_foot", "VSS", "VSS", WIDE_W, WIDE_L,
-          note="wide, holds the unit drains about 0.25 v up")
+          note="wide, holds the unit drains 0.27 to 0.4 v up")
 
 # power-up kick
 # the supply ramp lifts kick through the capacitor, which charges the ib line and pulls both pmos gates
-# down until the line turns the sense device on. Each node then settles from the strong side, where its
-# own diode is fast, since 58 nA into the 6 pF line took about 50 us at slow.
+# down until the line turns the sense device on. each node then settles from the strong side, where its
+# own diode is fast, because 58 na into the 6 pf line took about 50 us at slow.
 cell.mim("CKICK", "VDD", "kick", 7, 7, note="100 fF, about 18 na during a 10 us ramp")
 cell.nfet("MSENSE", "kick", "IB", "VSS", "VSS", 2, 0.5, note="80 times the unit density, trips 0.1 v under the final line")
 cell.nfet("MKICK_LINE", "VDD", "kick", "IB", "VSS", 1, 0.5, note="follower, microamps into the line")
@@ -151,7 +151,7 @@ for bit, count in ((2, 4), (1, 2), (0, 1)):
 # half lsb cell and the fixed half lsb that keeps code 32 at zero
 # one unit is split by a matched pair, because two units in series gave 0.56 lsb in the kit's models.
 # the wide devices above the pair hold both drains at the same level, since a split across
-# unequal drain voltages came out 0.52 lsb.
+# unequal drain voltages came out at 0.52 lsb.
 inverter("HALF_INVERT", "HALF", "half_n")
 units("half", "half_drain", 1, note="one unit for both halves")
 for side, drain in (("HALF", "half_steer"), ("OFFSET", "OUT")):

@@ -20,7 +20,31 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 ## Trim DAC
 
-**Open: DNL at fast.** The M-2M ladder of 1.2/16 pfet_01v8_lvt units divides unevenly in the kit's models, and the low bits run up to 9% heavy, so the largest DNL is 0.18, 0.23 and 0.303 LSB at typical, slow and fast against a 0.3 LSB budget (`dac_dc`, run by hand). A 4/16 unit made it worse (0.59 at typical), 2/16 moved the worst case to slow (0.34), and cascodes scaled to each leg's current made it worse. The HALF step is 0.57 LSB. No mismatch run of the ladder has been made.
+The trim DAC is a current-steering sink array of identical nfet_01v8 units of 1/20 (20 um²) in weak inversion. IB enters a diode of 64 units, so each unit carries ILSB = IB_DAC/64, about 1 nA, and ILSB keeps the temperature flatness of IB_DAC. The top three bits are decoded in static CMOS into seven unary segments of eight units each, and B2, B1 and B0 switch 4, 2 and 1 units. Every group has its own cascode and a pair of switches that send its current either into OUT or into VDD, so the current drawn from the reference never changes. A group that is on stops sinking from OUT. A PMOS mirror sources 32 LSB into OUT, taken from a copy group of eight units, so the trim current is (code − 32)·ILSB at the same ratio at every corner. One further unit is split in two by a matched pair. One half is the HALF cell, and the other half is a fixed sink on OUT that keeps code 32 at zero.
+
+The kit's mismatch is a threshold term only. Its slope is 3.36 mV·um for nfet_01v8, 5.46 for nfet_01v8_lvt, 5.86 for pfet_01v8 and 10.9 for pfet_01v8_lvt, so the array is standard-threshold NMOS. At 1 nA and L ≤ 20 um a unit cannot leave weak inversion, which leaves area as the only lever. In a run by hand, sixty copies of a 1/20 unit spread by 2.0% (1.6% for 2/20). With segments there is no carry at mid-scale, and the worst step is a segment against seven binary units, which adds the errors of 15 units, about 7.7% of an LSB at one sigma.
+
+The cascode gate is set by a diode stack on a wide foot device, which holds the unit drains 0.27 V up at fast and 0.40 V at slow. The unit current moves by about 2.4% per 100 mV of drain voltage in the kit's models, so the copy group has the same cascode as a segment. The DAC loads SUM with 52 fF at code 32 and 65 fF at code 0, the cell's 10 fF wire estimate included (AC run by hand at typical). It draws 0.15 uA at typical with its IB and 0.19 uA at most (fast, 8 mismatch samples).
+
+| corner | ILSB (nA) | worst DNL (LSB) | HALF (LSB) | code 0 (nA) | code 63 with HALF (nA) |
+|---|---|---|---|---|---|
+| typical | 0.94 to 1.03 | 0.22 | 0.494 to 0.526 | −33.6 to −30.2 | 29.4 to 32.3 |
+| slow | 0.86 to 0.95 | 0.24 | 0.493 to 0.528 | −31.0 to −27.6 | 26.8 to 29.7 |
+| fast | 1.06 to 1.15 | 0.20 | 0.497 to 0.525 | −37.3 to −34.0 | 33.2 to 36.0 |
+| slow at 70 C | 0.84 to 0.92 | 0.20 | 0.499 to 0.527 | −30.0 to −27.1 | 26.4 to 28.8 |
+| fast at 0 C | 1.07 to 1.17 | 0.24 | 0.492 to 0.527 | −38.4 to −34.5 | 33.6 to 37.0 |
+
+The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim signoff/wacmul.toml dac_dc --corner C --samples 8`, with `--at temp=70` or `--at temp=0` for the crossings). Without mismatch the DNL is 0.035 LSB and HALF 0.507 to 0.509 LSB at every corner. The rows `dac_dnl` and `dac_half` take the first five samples. The margin on DNL is thin, because 0.3 LSB is about four sigma of a segment step, and units of 30 um² would be the next step if a sample fails.
+
+**The M-2M ladder failed under mismatch.** Eight mismatch samples of the first ladder of 1.2/16 pfet_01v8_lvt units gave a worst DNL of 0.32 to 0.92 LSB at typical (0.18 without mismatch), worst at the step from 31 to 32, and the HALF step was 0.57 LSB. Without mismatch it already reached 0.303 LSB at fast, because the ladder divides unevenly in the kit's models. The ladder was replaced by the segmented array above.
+
+**Two units in series did not make half a unit.** A HALF cell of two units in series gave 0.556 LSB, because the upper device's body effect does not cancel in the kit's models. The half is now one unit split by a pair of 2/20 devices.
+
+**The split followed the drain voltages.** With the one side of the pair at OUT (0.9 V) and the other steered into VDD (1.2 V), the pair split 52:48 and HALF read 0.524 LSB. A wide 10/0.5 device on each side of the pair, on the same gate, now holds both drains within 3 mV, and HALF reads 0.507 LSB.
+
+**The cascode bias held itself off after a supply ramp.** The cascode gate was first fed from the PMOS mirror of the fixed source, whose current came through a cascode on that same gate. The operating point was correct, but from a supply ramp both stayed off, and the first whole-circuit run kept every bit and ended at code 63. The cascode bias now takes its current from IB through eight units and a mirror of its own.
+
+**The DAC settled after the first decision.** The unit line carries about 6 pF, and 58 nA of IB took about 50 us at slow to charge it. The mirror of the fixed source followed about 100 us later, after the first bit's strobe. A 100 fF capacitor from VDD now lifts a kick node during the supply ramp, which charges the line through a follower and pulls the two PMOS gates down until a sense device on the line discharges it. Each node then settles from the side where its own diode is strong. In a transient of the `dac_dc` circuit with a 10 us supply ramp, run by hand, the trim current at code 32 is within 0.2 nA of its final value at 60 us at slow and within 0.04 nA at typical.
 
 ## Multiplier core
 
