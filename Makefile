@@ -1,3 +1,6 @@
+PDK ?= sky130A
+export PDK
+
 CELLS := wacmul_bias wacmul_core wacmul_ota wacmul_dac wacmul_comp
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
