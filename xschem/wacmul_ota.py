@@ -46,6 +46,41 @@ cell.res_high_po("RZ", "first", "zero", "VSS", l=60,
 cell.mim("CC", "zero", "OUT", w=13.99, l=13.99,
          note="0.4 pF, 1.5 V/us on the tail current")
 
+# output clamp across the integrator capacitor
+# replicas of mdrive see the output stage reach its limit, which lies beyond the used swing at every
+# corner. the clamp then carries a multiple of the replica's departure from its normal current, so it
+# acts in proportion and the loop stays closed. across the used swing the clamp gates sit at the rail
+# that turns them off, so INN sees only junction leakage
+cell.nfet("MCB0", "clamp_bias", "IB", "VSS", "VSS", w=1, l=8, note="37 nA reference")
+cell.pfet("MCB1", "clamp_bias", "clamp_bias", "VDD", "VDD", w=1, l=4, note="pmos diode of the reference")
+
+# low side
+cell.pfet("MREPLOW", "replica_low", "first", "VDD", "VDD", w=0.42, l=4,
+          note="mdrive replica, 50 to 58 nA")
+cell.nfet("MDIODELOW", "replica_low", "replica_low", "VSS", "VSS", w=1, l=2, note="takes the replica")
+cell.nfet("MCOPYLOW", "excess_low", "replica_low", "VSS", "VSS", w=1, l=2, note="copy of the replica")
+cell.pfet("MREFLOW", "excess_low", "clamp_bias", "VDD", "VDD", w=1, l=4,
+          note="0.7 of the replica, so excess_low stays at ground")
+cell.nfet("MEXCESSLOW", "excess_low", "excess_low", "VSS", "VSS", w=0.42, l=0.5,
+          note="takes the reference less the replica once msink leaves saturation")
+for index in range(8):
+    cell.nfet(f"MCLAMPLOW{index}", "INN", "excess_low", "OUT", "VSS", w=0.42, l=0.5,
+              note="eight times the excess, sum to OUT" if index == 0 else "")
+
+# high side
+cell.pfet("MREPHIGH", "replica_high", "first", "VDD", "VDD", w=0.42, l=4,
+          note="mdrive replica, 50 to 58 nA")
+cell.nfet("MREFHIGH", "replica_high", "IB", "VSS", "VSS", w=1, l=2,
+          note="86 to 135 nA, 1.7 to 2.3 times the replica")
+cell.nfet("MEXCESSHIGH", "replica_high", "replica_high", "VSS", "VSS", w=0.5, l=1,
+          note="takes the replica beyond the reference once mdrive leaves saturation")
+cell.nfet("MCOPYHIGH", "excess_high", "replica_high", "VSS", "VSS", w=0.5, l=1, note="copy of the excess")
+cell.pfet("MDIODEHIGH", "excess_high", "excess_high", "VDD", "VDD", w=0.5, l=1,
+          note="pmos diode of the excess, near vdd while idle")
+for index in range(4):
+    cell.pfet(f"MCLAMPHIGH{index}", "INN", "excess_high", "OUT", "VDD", w=0.5, l=1,
+              note="four times the excess, OUT to sum" if index == 0 else "")
+
 cell.wire_load("CW1", "OUT", "VSS", "3f")
 cell.wire_load("CW2", "first", "VSS", "2f")
 
