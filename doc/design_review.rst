@@ -103,3 +103,27 @@ the test or run that covers it now. Where that part is not built yet, a key with
      - ``core_dc``, ``core_thd`` and ``core_ac`` take IB from the transistor-level ``wacmul_bias`` at the
        same corner, resistor corner included. The model's core sweep must do the same.
      - ``core_dc`` (gain row, every corner). The model is listed as ``model``.
+   * - R17
+     - The start-up node x is pulled down only by M7, whose gate is on ng. A supply dip that stops the
+       loop leaves M6 and M7 both off, x holds its charge, and with x high the kick stays off, so a
+       restart depends on leakage.
+     - high
+     - M25 discharges x whenever the loop is stopped. Its gate is raised by a copy of the divider
+       current, which flows without the loop, and held at ground by a copy of M1 while the loop runs.
+     - The project's row ``bias_restart`` (at most 50 us, every corner): ``bias_restart`` dips the supply
+       to 0 V and to 1.0 V for 20 us with 3 us edges and reads the time to settle within 2% from the
+       start of the return edge. The same bench holds a second copy of the block stopped with x high
+       and prints its restart time (``stopped_us``). ``bias_start`` still covers start-up from zero.
+   * - R18
+     - 150 nA on both inputs (a 56 nA product) pins OUT at a rail, the loop opens and SUM leaves VREF
+       (1.67 V at typical). OUT comes back only after the core's offset discharges SUM, far beyond the
+       OTA's own recovery.
+     - medium
+     - A clamp inside ``wacmul_ota`` across the integrator capacitor. Replicas of the output stage's
+       drive device sense when it leaves saturation, beyond the used swing at every corner, and the
+       clamp then carries a multiple of the replica's departure from its reference, so the loop stays
+       closed. Across the used swing the clamp gates sit at the rail that turns them off.
+     - The project's rows ``integ_recovery`` (at most 5 us) and ``clamp_leakage`` (at most 10 pA at SUM,
+       with OUT at 0.3 V and at VDD - 0.3 V), every corner, from ``integ_overdrive``: core, bias, trim
+       DAC at code 32 and integrator with 40 us of overdrive. ``ota_loop`` (phase margin and settling)
+       includes the clamp because it sits in the OTA.

@@ -16,6 +16,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **The start-up kick latched on.** The pull-down of the start-up control node took its gate from the node that the kick itself drove, so 18 uA of kick held the control node low for ever. The kick is now a weak device (0.42/10) and the pull-down is 1/80 of the loop device.
 
+**A stopped loop kept the kick off.** The start-up node x was set only by M6 and M7, and both carry loop current, so with the loop stopped x held whatever charge it had. A copy of the bias block whose ng was held at ground for 5 us after start-up stayed stopped with x high (1.1 nA at typical, 0.8 nA at slow, and a restart only after 125 us at fast through leakage). No supply dip reached that state in `bias_restart`, because x follows the supply down through the drain and channel of M6, and the first circuit restarted in 11.4, 20.4 and 8.9 us after dips to 0 V and to 1.0 V at typical, slow and fast. M25 now pulls x down whenever the loop is stopped. Its gate (stop) is raised by M23, a copy of the divider current through M16, which flows without the loop, and held at ground by M24, a copy of M1, while the loop runs. The divider current spreads from a fraction of a nA at slow to about 28 nA at fast, which is why it drives a gate rather than pulling x down directly: a direct pull-down that stays well under M6 at fast drained x far too slowly at slow. M24 and M25 are short and small so that stop rises within tens of microseconds at slow. The stopped copy now restarts in 9.8, 34.7 and 9.0 us.
+
 **The CTAT branch saturated.** res_high_po is about 325 Ohm per square, so the first 370 kOhm branch asked for 900 nA. The branch is now about 3.1 MOhm.
 
 ## Trim DAC
@@ -61,6 +63,19 @@ Each entry is a failure met while the first circuit was built, with its cause an
 **A bias device left the model's valid range at ss.** A pfet_01v8 of 0.42/20 lies in a bin whose output-conductance terms go negative at ss ("Pclm not positive"), and the run only went on because the model check was off. The pair is now 0.75/20.
 
 **Slow bias start-up.** The start-up kick kept the loop overshot at about 316 nA until its control node rose, and the bias settled in 24 us at typical against a 20 us budget. A stronger sense leg and a smaller hold capacitor bring it to 16.5 us.
+
+**Wind-up under overdrive.** With 150 nA on both inputs OUT reached the ground rail within about 15 us, the loop opened and SUM rose to 1.67 V at typical. Once the inputs returned to zero only the core's offset current could bring SUM back, and it was still 0.37 V away 70 us later. Four clamps across the capacitor were tried in `integ_overdrive`:
+
+| clamp | result |
+|---|---|
+| OUT level detector, an lvt nfet of 2/0.15 against 10 nA, driving a gate-switched clamp | tripped at OUT = 0.33 V at typical, inside the used swing |
+| replicas of MDRIVE against fixed currents, clamp pfet of 0.42/1 switched hard on | limit cycle with a period of 1.8 us and SUM moving by 30 to 50 mV |
+| the same with a weaker clamp pfet of 0.42/4 from SUM | at slow SUM alone gives it too little gate drive, SUM rose 77 mV |
+| replicas of MDRIVE, clamp current a multiple of the replica's departure from its reference | settles without ringing, SUM within 1.3 mV of its reset level while clamped |
+
+The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. When MSINK leaves saturation near ground, MDRIVE and its replica fall below 0.7 of their normal current, and eight nfet units carry eight times the shortfall from SUM to OUT. Near VDD the replica rises above its reference and four pfet units carry four times the excess from OUT to SUM. The low side holds OUT 16 to 33 mV above ground, so the used swing is untouched at every corner. The bench drives only the low side into clamping, and the high side only to its onset at the end of the rising ramp. Across the used swing the low clamp gate stays within 70 mV of ground, and the high clamp gate, a pfet diode with no current, sits 0.3 to 0.47 V below VDD, so the standard-threshold pfet units see at most 0.17 V of gate drive at the top of the swing. The clamp's channel current into SUM is below 0.01 pA. The drain junctions add about 0.07 pA per device at fast once ngspice's 1 pS of gmin is taken off. The clamp draws about 180 nA, which raises the OTA's current to 2.07 uA at typical, over its 2.0 uA budget. The phase margin falls by 2 to 2.3 degrees to 60.7 at fast, and the recovery of `ota_loop` from a driven output is faster (1.37 us at slow against 1.93 us).
+
+**Open: recovery at slow is close to its limit.** After the overdrive the clamp lets go only as the first stage output moves back, and at slow SUM dips by 6 mV and rings for about 4 us, so the recovery is 4.64 us against 5 us. Smaller clamp units did not change it. No mismatch run of the overdrive bench has been made.
 
 ## Whole circuit
 
