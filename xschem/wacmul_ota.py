@@ -47,10 +47,8 @@ cell.mim("CC", "zero", "OUT", w=13.99, l=13.99,
          note="0.4 pF, 1.5 V/us on the tail current")
 
 # output clamp across the integrator capacitor
-# replicas of mdrive see the output stage reach its limit, which lies beyond the used swing at every
-# corner. the clamp then carries a multiple of the replica's departure from its normal current, so it
-# acts in proportion and the loop stays closed. across the used swing the clamp gates sit at the rail
-# that turns them off, so INN sees only junction leakage
+# replicas of mdrive sense the output stage leaving saturation, which happens only beyond the used
+# swing, and the clamp then carries a multiple of their shortfall or excess so that the loop stays closed
 cell.nfet("MCB0", "clamp_bias", "IB", "VSS", "VSS", w=1, l=8, note="37 nA reference")
 cell.pfet("MCB1", "clamp_bias", "clamp_bias", "VDD", "VDD", w=1, l=4, note="pmos diode of the reference")
 

@@ -16,7 +16,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **The start-up kick latched on.** The pull-down of the start-up control node took its gate from the node that the kick itself drove, so 18 uA of kick held the control node low for ever. The kick is now a weak device (0.42/10) and the pull-down is 1/80 of the loop device.
 
-**A stopped loop kept the kick off.** The start-up node x was set only by M6 and M7, and both carry loop current, so with the loop stopped x held whatever charge it had. A copy of the bias block whose ng was held at ground for 5 us after start-up stayed stopped with x high (1.1 nA at typical, 0.8 nA at slow, and a restart only after 125 us at fast through leakage). No supply dip reached that state in `bias_restart`, because x follows the supply down through the drain and channel of M6, and the first circuit restarted in 11.4, 20.4 and 8.9 us after dips to 0 V and to 1.0 V at typical, slow and fast. M25 now pulls x down whenever the loop is stopped. Its gate (stop) is raised by M23, a copy of the divider current through M16, which flows without the loop, and held at ground by M24, a copy of M1, while the loop runs. The divider current spreads from a fraction of a nA at slow to about 28 nA at fast, which is why it drives a gate rather than pulling x down directly: a direct pull-down that stays well under M6 at fast drained x far too slowly at slow. M24 and M25 are short and small so that stop rises within tens of microseconds at slow. The stopped copy now restarts in 9.8, 34.7 and 9.0 us.
+**A stopped loop kept the kick off.** The start-up node x was set only by M6 and M7, and both carry loop current, so with the loop stopped x held whatever charge it had. A copy of the bias block whose ng was held at ground for 5 us after start-up stayed stopped with x high (1.1 nA at typical, 0.8 nA at slow, and a restart only after 125 us at fast through leakage). No supply dip reached that state in `bias_restart`, because x follows the supply down through the drain and channel of M6, and the first circuit restarted in 11.4, 20.4 and 8.9 us after dips to 0 V and to 1.0 V at typical, slow and fast. M25 now pulls x down whenever the loop is stopped. Its gate (stop) is raised by M23, a copy of the divider current through M16, which flows without the loop, and held at ground by M24, a copy of M1, while the loop runs. The divider current is about 2 nA at typical and 28 nA at fast. A first version that drained x with one copy of it directly was far too slow at slow, where a nA or less barely moves the 100 fF of C1, and it could not be made larger without approaching M6 at fast. Driving a small gate instead makes the spread harmless. M24 and M25 are short and small so that stop rises within tens of microseconds at slow. The stopped copy now restarts in 9.8, 34.7 and 9.0 us.
 
 **The CTAT branch saturated.** res_high_po is about 325 Ohm per square, so the first 370 kOhm branch asked for 900 nA. The branch is now about 3.1 MOhm.
 
