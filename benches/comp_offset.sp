@@ -1,4 +1,4 @@
-* comp_offset comparator decision offset and kickback on the integrator output
+* comp_offset read-path decision offset at the integrator input, one calibration bit per run
 
 .include spice/wacmul_integ.spice
 
@@ -12,64 +12,108 @@ Xload_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 Cvref_wire vref 0 20f
 
-* integrator in integrate mode drives the comparator input
-Xinteg vdd 0 vref sum out rst ib_ota wacmul_integ
+* integrator with its core and trim dac loads
+Xinteg vdd 0 vref sum out rst sample hold ib_ota wacmul_integ
 Ccore sum 0 0.3p
 Cdac sum 0 50f
 Csum_wire sum 0 20f
 Cout_wire out 0 15f
+Chold_wire hold 0 5f
+Cread_wire read 0 5f
 
-* reset until 5 us, 25 mV up in 1 us, then down at 0.25 mV per strobe
-Icore 0 sum pwl(0 0 5u 0 5.01u -25n 6u -25n 6.01u 0.25n)
-Vrst_src rst_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
+* a saturating bit with OUT at the upper rail, then the test current from the next reset on
+Isaturate 0 sum pwl(0 0 5u 0 5.01u -40n 30u -40n 30.01u 0)
+Itest 0 sum dc 0
+
+* reset and sample as the logic drives them, strobe 47.5 us after the sample opens
+Vrst_src rst_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 30u 0 30.005u {vdd} 33u {vdd} 33.005u 0)
+Vsample_src sample_src 0 pwl(0 {vdd} 5.5u {vdd} 5.505u 0 30u 0 30.005u {vdd} 33.5u {vdd} 33.505u 0)
+Vclk_src clk_src 0 pwl(0 0 81u 0 81.005u {vdd} 82u {vdd} 82.005u 0)
 Xrst_buf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-
-* comparator, 1 MHz strobe through a kit buffer, next stage as load
-Vclk_src clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Xsample_buf sample_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 Xclk_buf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-Xcomp vdd 0 out vref clk comp wacmul_comp
+
+* comparator, next stage as load
+Xmatch 0 out read wacmul_integ_match
+Xcomp vdd 0 read hold clk comp wacmul_comp
 Xcomp_buf comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_2
 
-.save v(out) v(vref) v(comp) v(vdd)
+* copy of the integrator capacitor, ramped to read its value at this corner
+Xcap_probe cap_probe 0 sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
+Vcap_probe cap_probe 0 pwl(0 0 1u 1)
+
+.save v(out) v(read) v(hold) v(comp_buf) v(vdd) i(vcap_probe)
 
 .control
 set num_threads=1
-tran 2n 210u
 
-let diff = v(out) - v(vref)
-let supply = v(vdd)
-let half = supply[0]/2
+* results live in vectors made before the first analysis, which every plot can reach
+let low = -1.28e-9
+let high = 1.28e-9
+let middle = 0
+let step = 0
+let cap = 0
+let kick_read = 0
+let kick_hold = 0
+let hold_error = 0
 
-* decision must start high and end low
-meas tran early find v(comp) at=10u
-meas tran late find v(comp) at=209u
-if early > half & late < half
-  * the first low decision and the strobe edge at k + 0.5 us before it
-  meas tran flip when v(comp)=half fall=1 from=10u
-  let strobe = floor((flip - 0.5u)*1e6)*1e-6 + 0.5u
-  let before_low = strobe - 10n
-  let before_high = strobe - 1.01u
-  meas tran diff_low find diff at=$&before_low
-  meas tran diff_high find diff at=$&before_high
-  let offset_mv = (diff_low + diff_high)/2*1e3
-  let offset_na = offset_mv/48
-  echo "offset_mv = $&offset_mv"
-  echo "offset_na = $&offset_na"
-else
-  echo "error: no decision threshold within the 25 mV sweep"
+* bisection on the test current, the decision read a cycle after the strobe
+while step < 8
+  let middle = (low + high)/2
+  alter itest dc = $&middle
+  tran 5n 83u 0 20n
+
+  meas tran comp_late find v(comp_buf) at=82.9u
+  meas tran supply find v(vdd) at=82.9u
+
+  * a net current out of SUM makes OUT rise past the sampled level
+  if comp_late > supply/2
+    let low = middle
+  else
+    let high = middle
+  end
+
+  if step = 0
+    meas tran probe_current avg i(vcap_probe) from=0.2u to=0.8u
+    let cap = -probe_current/1e6
+  end
+
+  if step = 7
+    meas tran read_before find v(read) at=80.99u
+    meas tran read_max max v(read) from=80.99u to=82.99u
+    meas tran read_min min v(read) from=80.99u to=82.99u
+    meas tran hold_before find v(hold) at=80.99u
+    meas tran hold_max max v(hold) from=80.99u to=82.99u
+    meas tran hold_min min v(hold) from=80.99u to=82.99u
+    let kick_read = max(read_max - read_before, read_before - read_min)
+    let kick_hold = max(hold_max - hold_before, hold_before - hold_min)
+    meas tran out_open find v(out) at=33.5u
+    meas tran hold_open find v(hold) at=34u
+    let hold_error = hold_open - out_open
+  end
+
+  let step = step + 1
 end
 
-* kickback, largest excursion over one strobe cycle from the level before it
-meas tran out_before find v(out) at=20.49u
-meas tran out_max max v(out) from=20.49u to=21.49u
-meas tran out_min min v(out) from=20.49u to=21.49u
-meas tran ref_before find v(vref) at=20.49u
-meas tran ref_max max v(vref) from=20.49u to=21.49u
-meas tran ref_min min v(vref) from=20.49u to=21.49u
-let kick_inp_mv = max(out_max - out_before, out_before - out_min)*1e3
-let kick_inn_mv = max(ref_max - ref_before, ref_before - ref_min)*1e3
-echo "kick_inp_mv = $&kick_inp_mv"
-echo "kick_inn_mv = $&kick_inn_mv"
+setplot const
+let edge = 1.27e-9
+if low > -edge & high < edge
+  let offset = (low + high)/2
+  let offset_na = offset*1e9
+  let cap_pf = cap*1e12
+  let offset_mv = offset*47.5e-6/cap*1e3
+  let kick_inp_mv = kick_read*1e3
+  let kick_inn_mv = kick_hold*1e3
+  let hold_error_mv = hold_error*1e3
+  echo "offset_na = $&offset_na"
+  echo "offset_mv = $&offset_mv"
+  echo "cap_pf = $&cap_pf"
+  echo "kick_inp_mv = $&kick_inp_mv"
+  echo "kick_inn_mv = $&kick_inn_mv"
+  echo "hold_error_mv = $&hold_error_mv"
+else
+  echo "error: no decision threshold within 1.28 nA of zero"
+end
 .endc
 
 .end

@@ -29,7 +29,7 @@ Vmeas out sum dc 0
 Csum_wire sum 0 20f
 Vrst rst_src 0 {vdd}
 Xrst_buf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-Xinteg vdd 0 vref sum integ_out rst ib_ota wacmul_integ
+Xinteg vdd 0 vref sum integ_out rst rst integ_hold ib_ota wacmul_integ
 Cinteg_out integ_out 0 15f
 Vb5 d5 0 {vdd}
 Xbuf5 d5 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2

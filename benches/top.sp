@@ -8,7 +8,7 @@
 Vdd_ip vdd 0 pwl(0 0 10u {vdd})
 Vdd_bench vdd_bench 0 {vdd}
 
-Xdut vdd 0 in1 in2 out clk_comp comp zero int_rst half trim5 trim4 trim3 trim2 trim1 trim0 wacmul
+Xdut vdd 0 in1 in2 out clk_comp comp zero int_rst sample half trim5 trim4 trim3 trim2 trim1 trim0 wacmul
 
 * photodiode on IN1 and pilot reference on IN2, both returned to VIN
 Vin vin 0 {vin_level}
@@ -33,17 +33,18 @@ Vrst rst_n 0 pwl(0 0 60.5u 0 60.505u {vdd})
 * calibration logic in d_cosim
 Aadc [clk rst_n comp] [d_clk d_rst_n d_comp] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/3} in_high={2*vdd/3} rise_delay=1n fall_delay=1n)
-Acal [d_clk d_rst_n d_comp] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_comp_clk d_done] cal
+Acal [d_clk d_rst_n d_comp] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_sample
++ d_comp_clk d_done] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wacmul_cal"]
-Adac [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_comp_clk d_done]
-+ [trim5 trim4 trim3 trim2 trim1 trim0 zero half int_rst clk_comp done] dac_logic
+Adac [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_sample d_comp_clk d_done]
++ [trim5 trim4 trim3 trim2 trim1 trim0 zero half int_rst sample clk_comp done] dac_logic
 .model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * copy of the integrator capacitor, ramped to read its value at this corner
 Xcap_probe cap_probe 0 sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
 Vcap_probe cap_probe 0 pwl(0 0 1u 1)
 
-.save v(out) v(xdut.vref) v(rst_n) v(clk) v(int_rst) v(clk_comp) v(done) v(zero) v(half)
+.save v(out) v(xdut.vref) v(xdut.hold) v(sample) v(rst_n) v(clk) v(int_rst) v(clk_comp) v(done) v(zero) v(half)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(in1) v(in2) v(vin) v(phase) v(cap_probe)
 + i(vdd_ip) i(vcap_probe)
 
@@ -51,7 +52,7 @@ Vcap_probe cap_probe 0 pwl(0 0 1u 1)
 set wr_singlescale
 set wr_vecnames
 tran 20n 528u 0 100n
-wrdata top.dat v(out) v(xdut.vref) v(rst_n) v(clk) v(int_rst) v(clk_comp) v(done) v(zero) v(half) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(in1) v(in2) v(vin) v(phase) v(cap_probe) i(vdd_ip) i(vcap_probe)
+wrdata top.dat v(out) v(xdut.vref) v(xdut.hold) v(sample) v(rst_n) v(clk) v(int_rst) v(clk_comp) v(done) v(zero) v(half) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(in1) v(in2) v(vin) v(phase) v(cap_probe) i(vdd_ip) i(vcap_probe)
 .endc
 
 .end

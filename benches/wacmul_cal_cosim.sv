@@ -3,17 +3,18 @@
 // d_cosim wants one input vector and one output vector
 module wacmul_cal_cosim (
     input  logic [2:0]  inputs,
-    output logic [10:0] outputs
+    output logic [11:0] outputs
 );
 
     wacmul_cal cal (
         .clk     (inputs[2]),
         .rst_n   (inputs[1]),
         .comp    (inputs[0]),
-        .trim    (outputs[10:5]),
-        .zero    (outputs[4]),
-        .half    (outputs[3]),
-        .int_rst (outputs[2]),
+        .trim    (outputs[11:6]),
+        .zero    (outputs[5]),
+        .half    (outputs[4]),
+        .int_rst (outputs[3]),
+        .sample  (outputs[2]),
         .comp_clk(outputs[1]),
         .done    (outputs[0])
     );

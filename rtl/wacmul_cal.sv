@@ -6,6 +6,7 @@ module wacmul_cal (
     output logic       zero,
     output logic       half,
     output logic       int_rst,
+    output logic       sample,
     output logic       comp_clk,
     output logic       done
 );
@@ -20,9 +21,19 @@ module wacmul_cal (
     logic [5:0] count;
     logic [2:0] bit_index;
     logic [5:0] kept;
+    logic       sample_tail;
 
     // comp is read a full cycle after the strobe, so a slow decision never reaches a flop
     assign kept = comp ? trim : (trim & ~(6'd1 << bit_index));
+
+    // the sample stays closed half a cycle past the reset, so that it takes in the reset switch's
+    // injection and the OTA's recovery tail. The falling-edge flop makes a half-cycle path from int_rst.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) sample_tail <= 1'b1;
+        else        sample_tail <= int_rst;
+    end
+
+    assign sample = int_rst | sample_tail;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
