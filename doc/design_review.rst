@@ -4,7 +4,8 @@ Design review
 The architecture plan was reviewed before any circuit was drawn, by working concrete cases through it at
 the worst corner. The table keeps each finding that held, its severity, the fix that is in the design, and
 the test or run that covers it now. Where that part is not built yet, a key without a colon in
-``signoff/pending`` says so. Cases R9 and R10 come from a second reading of the plan.
+``signoff/pending`` says so. Cases R9 and R10 come from a second reading of the plan, and R13, R23 and R24
+from the review of the first circuit and of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +104,35 @@ the test or run that covers it now. Where that part is not built yet, a key with
      - ``core_dc``, ``core_thd`` and ``core_ac`` take IB from the transistor-level ``wacmul_bias`` at the
        same corner, resistor corner included. The model's core sweep must do the same.
      - ``core_dc`` (gain row, every corner). The model is listed as ``model``.
+   * - R13
+     - The comparator reads OUT against VREF, so the OTA's offset enters every decision. The reset
+       level lies -16.2 to +5.1 mV from VREF over six mismatch samples, -0.34 to +0.11 nA at the
+       integrator input, and the old comparator bench converted with 48 mV/nA at every corner.
+     - high
+     - OUT is sampled onto a hold capacitor after the reset switch opens, and the comparator compares
+       OUT with the sample (``wacmul_integ`` gains SAMPLE and HOLD, and the comparator's INN takes HOLD).
+     - The project's row ``comp_offset`` (within ±0.3 nA, five mismatch samples, every corner): the
+       bench runs the OTA, reset switch, sample path and comparator through a calibration bit after a
+       saturated one and searches the current at SUM that turns the decision over, so the corner's
+       own capacitance sets the conversion. It prints ``cap_pf`` and the threshold at the comparator
+       (``offset_mv``). Also the offset row.
+   * - R23
+     - A 0.2 pF hold takes 5 mV from 1 fC of switch injection and an undriven node takes the
+       comparator's kickback, while a bare 1 pF hold on OUT takes the phase margin at slow to about 35°.
+     - medium
+     - 1 pF of hold behind 150 kOhm of res_high_po, a standard-threshold switch with a half-size dummy,
+       and 1 pF behind 2 MOhm on the comparator's other input, which meets the kickback with the same
+       capacitance without loading the reset (see the design notes).
+     - ``comp_offset`` (``kick_inp_mv`` and ``kick_inn_mv`` agree within 1 mV at every corner), and the
+       phase-margin row, whose ``ota_loop`` now takes the worst of four modes: integrate and reset,
+       each with the sample switch open and closed.
+   * - R24
+     - A sample taken inside the reset misses the reset switch's injection and an OTA tail that is still
+       moving, and dropping a reset cycle to make room brings back the error of R5.
+     - medium
+     - The logic's SAMPLE is high while INT_RST is high and falls on the falling clock edge half a cycle
+       after it, so three reset cycles and 315 cycles stay and 47.5 us run from sample to strobe.
+     - ``tests/cal_search_tb.sv`` checks the sample's timing on every bit, ``top`` (cal_cycles row),
+       ``comp_offset``, and the project's row ``ota_settle`` (at most 2.5 us from a saturated output to
+       1 mV of the reset level, every corner). The falling-edge flop's slack waits for the flow, listed
+       as ``logic_flow``.

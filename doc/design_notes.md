@@ -62,6 +62,14 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **Slow bias start-up.** The start-up kick kept the loop overshot at about 316 nA until its control node rose, and the bias settled in 24 us at typical against a 20 us budget. A stronger sense leg and a smaller hold capacitor bring it to 16.5 us.
 
+**The comparator read OUT against VREF.** The OTA's offset then entered every decision. The comparator now compares OUT with its own reset level, held on 1 pF of cap_mim_m3_1 by a standard-threshold switch with a half-size dummy. The sample opens half a cycle after the reset switch, so the reset injection and the OTA's recovery tail are inside it, and 47.5 us remain to the strobe. With eight mismatch samples at each corner, the read path's decision offset at SUM is -0.175 to +0.055 nA at typical, -0.245 to +0.055 nA at slow and -0.195 to +0.075 nA at fast. The worst sample is the comparator's own offset (about -10 mV), and the hold follows OUT to within 0.7 mV when the sample opens.
+
+**The comparator's twin R-C slowed the reset.** The first cut put 100 kOhm and 1 pF ahead of the comparator's other input as well, on OUT at all times. The second stage sinks only 1.2 uA, and with 2 pF more to discharge the settling from the upper rail to 1 mV took 4.0 us at slow against 1.9 us before. That input now has 2 MOhm ahead of its 1 pF, which looks the same as the hold over the few nanoseconds of a decision, and the settling is 2.26 us. Its 2 us time constant is short against the 51 us from the start of the reset to the strobe.
+
+**The hold current pulled OUT past VREF.** With 100 kOhm ahead of the hold, the hold capacitor fed OUT on its way down from the upper rail and OUT fell 0.2 V below VREF before it settled, 2.43 us at typical. With 200 kOhm the hold trailed OUT at slow and the rise from the lower rail took 2.49 us. 150 kOhm gives 2.38, 2.31 and 1.71 us at slow, typical and fast.
+
+**Open: settling margin.** The settling row (2.5 us) is met by 0.12 us at slow. Most of the time is the OTA coming back out of saturation, when SUM has left VREF, and no clamp is in this circuit yet.
+
 ## Whole circuit
 
 **Reset release raced a clock edge.** RST_N was released within 0.3 ns of a rising clock edge, so the logic's first cycle depended on the bridges' thresholds and the count read 314. The bench now releases RST_N half a cycle from an edge, and the count is 315.
