@@ -41,7 +41,7 @@ Xinvp rst_b RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 Xres OUT track VSS sky130_fd_pr__res_high_po_0p35 L=142 mult=1
 
 * standard threshold for low leakage over the 47.5 us hold
-* W=2 is about 85 kOhm with the channel at VREF at slow, well inside the 3.5 us sample
+* W=2 is about 60 kOhm with the channel at VREF at slow, well inside the 3.5 us sample
 Xsw track SAMPLE HOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
