@@ -100,6 +100,13 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. When MSINK leaves saturation near ground, MDRIVE and its replica fall below 0.7 of their normal current, and eight nfet units carry eight times the shortfall from SUM to OUT. Near VDD the replica rises above its reference and four pfet units carry four times the excess from OUT to SUM. The low side holds OUT 16 to 33 mV above ground, so the used swing is untouched at every corner. The bench drives only the low side into clamping, and the high side only to its onset at the end of the rising ramp. Across the used swing the low clamp gate stays within 70 mV of ground, and the high clamp gate, a pfet diode with no current, sits 0.3 to 0.47 V below VDD, so the standard-threshold pfet units see at most 0.17 V of gate drive at the top of the swing. The clamp's channel current into SUM is below 0.01 pA. The drain junctions add about 0.07 pA per device at fast once ngspice's 1 pS of gmin is taken off. The clamp draws about 180 nA, which raises the OTA's current to 2.07 uA at typical, over its 2.0 uA budget. The phase margin falls by 2 to 2.3 degrees to 60.7 at fast, and the recovery of `ota_loop` from a driven output is faster (1.37 us at slow against 1.93 us).
 
 **Open: recovery at slow is close to its limit.** After the overdrive the clamp lets go only as the first stage output moves back, and at slow SUM dips by 6 mV and rings for about 4 us, so the recovery is 4.64 us against 5 us. Smaller clamp units did not change it. No mismatch run of the overdrive bench has been made.
+**The comparator read OUT against VREF.** The OTA's offset then entered every decision. The comparator now compares OUT with its own reset level, held on 1 pF of cap_mim_m3_1 by a standard-threshold switch with a half-size dummy. The sample opens half a cycle after the reset switch, so the reset injection and the OTA's recovery tail are inside it, and 47.5 us remain to the strobe. With eight mismatch samples at each corner, the read path's decision offset at SUM is -0.175 to +0.055 nA at typical, -0.245 to +0.055 nA at slow and -0.195 to +0.075 nA at fast. The worst sample is the comparator's own offset (about -10 mV), and the hold follows OUT to within 0.7 mV when the sample opens.
+
+**The comparator's twin R-C slowed the reset.** The first cut put 100 kOhm and 1 pF ahead of the comparator's other input as well, on OUT at all times. The second stage sinks only 1.2 uA, and with 2 pF more to discharge the settling from the upper rail to 1 mV took 4.0 us at slow against 1.9 us before. That input now has 2 MOhm ahead of its 1 pF, which looks the same as the hold over the few nanoseconds of a decision, and the settling is 2.26 us. Its 2 us time constant is short against the 51 us from the start of the reset to the strobe.
+
+**The hold current pulled OUT past VREF.** With 100 kOhm ahead of the hold, the hold capacitor fed OUT on its way down from the upper rail and OUT fell 0.2 V below VREF before it settled, 2.43 us at typical. With 200 kOhm the hold trailed OUT at slow and the rise from the lower rail took 2.49 us. 150 kOhm gives 2.38, 2.31 and 1.71 us at slow, typical and fast.
+
+**Open: settling margin.** The settling row (2.5 us) is met by 0.12 us at slow. Most of the time is the OTA coming back out of saturation, when SUM has left VREF, and no clamp is in this circuit yet.
 
 ## Whole circuit
 
