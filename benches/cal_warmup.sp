@@ -1,6 +1,6 @@
 * offset after a warm-up or cool-down, with the trim code found at the other end of the range
 
-.param vin_level=0.35
+.param vin_level=0.53
 
 vsup vdd 0 {vdd}
 

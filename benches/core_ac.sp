@@ -2,7 +2,7 @@
 
 .include spice/wacmul_integ.spice
 
-.param vin_level=0.35
+.param vin_level=0.53
 
 Vdd vdd 0 {vdd}
 

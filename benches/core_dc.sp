@@ -1,6 +1,6 @@
 * core_dc nested dc sweep of both inputs, linearity and gain of wacmul_core
 
-.param vin_level=0.35
+.param vin_level=0.53
 
 Vdd vdd 0 {vdd}
 

@@ -2,7 +2,7 @@
 
 .include spice/wacmul_integ.spice
 
-.param vin_level=0.35
+.param vin_level=0.53
 .param edge=0.2u
 
 Vdd vdd 0 {vdd}
@@ -41,13 +41,14 @@ Xdac vdd 0 b5 low low low low low low ib_dac sum wacmul_dac
 Vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.005u 0 40u 0 40.005u {vdd} 50u {vdd} 50.005u 0
 + 80u 0 80.005u {vdd} 90u {vdd} 90.005u 0)
 Xrst_buf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-Xinteg vdd 0 vref sum out rst ib_ota wacmul_integ
+Xinteg vdd 0 vref sum out rst rst hold ib_ota wacmul_integ
 Csum_wire sum 0 20f
 Cout_wire out 0 15f
 
 * comparator as the next stage, clock idle
 Xclk_buf 0 0 0 vdd vdd clk_idle sky130_fd_sc_hd__buf_2
-Xcomp vdd 0 out vref clk_idle comp wacmul_comp
+Xmatch 0 out read wacmul_integ_match
+Xcomp vdd 0 read hold clk_idle comp wacmul_comp
 
 .save v(out) v(sum) v(vdd)
 .save @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[id] @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[ibd]

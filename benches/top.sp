@@ -1,6 +1,6 @@
 * wacmul whole circuit, calibration then pilot detection
 
-.param vin_level = 0.35
+.param vin_level = 0.53
 .include spice/wacmul_integ.spice
 .include spice/wacmul.spice
 
