@@ -18,6 +18,10 @@ netlists: $(NETLISTS)
 xschem/%.sch xschem/%.sym: xschem/%.py xschem/schgen.py
 	python3 xschem/$*.py
 
+# the core's drawn subcells
+build/xschem/wacmul_core.spice: xschem/wacmul_squarer.sch xschem/wacmul_squarer.sym \
+	xschem/wacmul_input.sch xschem/wacmul_input.sym
+
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem

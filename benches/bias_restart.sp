@@ -65,16 +65,8 @@ foreach level 0 1.0
   let index = index + 1
 end
 
-let restart_zero_us = restart[0]
-let restart_low_us = restart[1]
-if restart_zero_us >= 0 & restart_low_us >= 0
-  echo "restart_zero_us = $&restart_zero_us"
-  echo "restart_low_us = $&restart_low_us"
-  let restart_us = max(restart_zero_us, restart_low_us)
-  echo "restart_us = $&restart_us"
-end
-
 * stopped copy
+let stopped_us = -1
 meas tran stop_before avg i(vstop) from=50u to=60u
 meas tran stop_final avg i(vstop) from=190u to=200u
 if abs(stop_final - stop_before) < 0.02 * abs(stop_before)
@@ -84,6 +76,16 @@ if abs(stop_final - stop_before) < 0.02 * abs(stop_before)
   echo "stopped_us = $&stopped_us"
 else
   echo "error: the stopped copy carries $&stop_final A at the end against $&stop_before A before"
+end
+
+* the row reads the worst of the two dips and the stopped copy, and stays unprinted if one never restarts
+let restart_zero_us = restart[0]
+let restart_low_us = restart[1]
+if restart_zero_us >= 0 & restart_low_us >= 0 & stopped_us >= 0
+  echo "restart_zero_us = $&restart_zero_us"
+  echo "restart_low_us = $&restart_low_us"
+  let restart_us = max(max(restart_zero_us, restart_low_us), stopped_us)
+  echo "restart_us = $&restart_us"
 end
 
 * discharge current and the kick's margin in normal operation

@@ -89,12 +89,12 @@ N 220 -150 220 -300 {lab=t}
 N 620 -150 620 -300 {lab=t}
 N 220 -300 420 -300 {lab=t}
 N 420 -300 620 -300 {lab=t}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -230 0 0 {name=MQA W=0.5 L=7 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -230 0 0 {name=MQA W=0.5 L=10 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {Ib to MA, small gate for a fast bias loop} -240 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -260 2 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 20 -230 2 0 {name=l10 lab=VDD}
 C {lab_pin.sym} -20 -230 0 0 {name=l11 lab=loop_bias}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -230 0 0 {name=MQB W=0.5 L=7 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -230 0 0 {name=MQB W=0.5 L=10 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {Ib to MC} 300 -260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -260 2 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 420 -230 2 0 {name=l13 lab=VDD}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 780 -120 0 0 {name=l38 lab=IB}
 C {lab_pin.sym} 820 -90 2 0 {name=l39 lab=VSS}
 N 820 -280 820 -230 {lab=loop_bias}
 N 820 -170 820 -150 {lab=mk_mid}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=MP W=0.5 L=7 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=MP W=0.5 L=10 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {loop bias diode, small gate for a fast bias loop} 1030 -350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -360 2 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1020 -390 2 0 {name=l41 lab=VDD}
