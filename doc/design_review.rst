@@ -4,8 +4,8 @@ Design review
 The architecture plan was reviewed before any circuit was drawn, by working concrete cases through it at
 the worst corner. The table keeps each finding that held, its severity, the fix that is in the design, and
 the test or run that covers it now. Where that part is not built yet, a key without a colon in
-``signoff/pending`` says so. Cases R9 and R10 come from a second reading of the plan, and R13, R23 and R24
-from the review of the first circuit and of the revised plan.
+``signoff/pending`` says so. Cases R9 and R10 come from a second reading of the plan, R11 to R21 from the
+review of the first circuit, and R22 to R26 from the review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +127,47 @@ from the review of the first circuit and of the revised plan.
      - ``dac_dc`` under mismatch at every corner and crossing (ILSB 0.84 to 1.17 nA, range down to
        -27.1 to +26.4 nA at slow, 70 C), and the trim code that ``top`` prints in every sample. The
        datasheet is listed as ``datasheet``.
-   * - R22
-     - After the HALF step the worst residual is (0.5 + DNL)·ILSB. With DNL = 0.5 LSB and ILSB =
-       1.2 nA that is 1.2 nA before the read path and the shunt, which puts the offset row at its limit.
+   * - R13
+     - The comparator reads OUT against VREF, so the OTA's offset enters every decision. The reset
+       level lies -16.2 to +5.1 mV from VREF over six mismatch samples, -0.34 to +0.11 nA at the
+       integrator input, and the old comparator bench converted with 48 mV/nA at every corner.
      - high
-     - DNL at most 0.3 LSB and HALF within 0.5 ± 0.05 LSB under mismatch at every corner. HALF is one
-       unit split by a matched pair whose drains are held at the same level, and a fixed half LSB on
-       OUT keeps code 32 at zero.
-     - The project's rows ``dac_dnl`` and ``dac_half`` (0.45 to 0.55 LSB, five mismatch samples, every
-       corner, 0.505 to 0.524 LSB), and the offset row of ``top``. One whole-circuit run at typical
-       without mismatch ends at code 32 after 315 cycles with 0.04 nA of offset.
+     - OUT is sampled onto a hold capacitor after the reset switch opens, and the comparator compares
+       OUT with the sample (``wacmul_integ`` gains SAMPLE and HOLD, and the comparator's INN takes HOLD).
+     - The project's row ``comp_offset`` (within ±0.3 nA, five mismatch samples, every corner): the
+       bench runs the OTA, reset switch, sample path and comparator through a calibration bit after a
+       saturated one and searches the current at SUM that turns the decision over, so the corner's
+       own capacitance sets the conversion. It prints ``cap_pf`` and the threshold at the comparator
+       (``offset_mv``). Also the offset row.
+   * - R14
+     - With mismatch the core's linearity error was 11 to 34% of full scale (0.98% nominal), because
+       each input copy and its canceller differ by about 2%, and the gain under mismatch came within
+       1% of its limit at slow. The rows were judged without mismatch, so all passed.
+     - high
+     - Input devices and copies of nfet_01v8 6/6 (copy sigma 1.47% against 2.38%), loop devices of
+       48 um², and ``core_dc`` prints the feedthrough of each input. Linearity, gain and THD under
+       mismatch are rows of the project's own. Gain and THD met theirs and are binding. Linearity
+       under mismatch is not met, and no cancellation drawn from the input device has been built (see
+       the design notes).
+     - ``linearity_mismatch`` (stretch, 7.8 to 49.8% of full scale), ``gain_mismatch`` (0.728 to
+       1.292) and ``thd_mismatch`` (at most 2.31%), five samples at every corner, from ``core_dc`` and
+       ``core_thd``. Listed as ``wacmul:spec:linearity_mismatch``.
+   * - R15
+     - The in-phase and anti-phase pilot windows of a slow-corner sample averaged +0.67 nA against a
+       quiet offset of +0.06 nA, because the square of the always-present pilot reference does not
+       cancel between g3 and g2 when their paths differ, and calibration at zero input cannot see it.
+     - high
+     - The T output copies (two lvt 8/16 units against the two of the T diode) and the fold (two
+       0.5/20 units each side) are matched to about 1.2%, and the input copies to 1.47%. ``top``
+       prints the mean of the two pilot windows less the quiet offset.
+     - The project's row ``pilot_offset`` (at most 0.5 nA, five samples, every corner): 0.10 to
+       0.53 nA, missed by one sample at slow, listed as ``wacmul:spec:pilot_offset``.
+   * - R16
+     - ``core_ac`` read 3.5 dB of peaking at every corner, and nothing showed how the squarers' bias
+       feedback behaved. Products at 90 and 110 kHz came out 9% and 15% high.
+     - medium
+     - See R25.
+     - The project's row ``core_peaking`` (at most 1 dB, every corner, ``core_ac``).
    * - R17
      - The start-up node x is pulled down only by M7, whose gate is on ng. A supply dip that stops the
        loop leaves M6 and M7 both off, x holds its charge, and with x high the kick stays off, so a
@@ -161,18 +192,38 @@ from the review of the first circuit and of the revised plan.
        with OUT at 0.3 V and at VDD - 0.3 V), every corner, from ``integ_overdrive``: core, bias, trim
        DAC at code 32 and integrator with 40 us of overdrive. ``ota_loop`` (phase margin and settling)
        includes the clamp because it sits in the OTA.
-   * - R13
-     - The comparator reads OUT against VREF, so the OTA's offset enters every decision. The reset
-       level lies -16.2 to +5.1 mV from VREF over six mismatch samples, -0.34 to +0.11 nA at the
-       integrator input, and the old comparator bench converted with 48 mV/nA at every corner.
+   * - R19
+     - An unknown comparator output becomes an unknown trim bit, and the unused phase values hang the
+       search until reset.
+     - medium
+     - Not fixed yet. It comes with the logic's self-checking bench.
+     - Listed as ``logic_bench`` and ``logic_reset``.
+   * - R20
+     - The logic runs in d_cosim and draws nothing, so the supply row leaves out its clocked flops.
+     - low
+     - Not fixed yet. The flow's power report is to be added to the supply figure.
+     - Listed as ``logic_flow``.
+   * - R21
+     - Every leaf schematic was a grid of devices joined only by net labels, and the three squarers
+       were flat on one sheet.
+     - medium
+     - The core is a drawn hierarchy with wires and titled sections: ``wacmul_squarer`` (27 devices,
+       used three times), ``wacmul_input`` (18 devices, used twice) and the core's own sheet with the
+       bias copies, cascode biases and fold. Its generator is retired. A netgen comparison against the
+       last generated netlist matched device for device. The bias, OTA, DAC and comparator are still
+       generated.
+     - The core's netlist as written by xschem is what every core bench simulates. The other
+       schematics are listed as ``schematics``.
+   * - R22
+     - After the HALF step the worst residual is (0.5 + DNL)·ILSB. With DNL = 0.5 LSB and ILSB =
+       1.2 nA that is 1.2 nA before the read path and the shunt, which puts the offset row at its limit.
      - high
-     - OUT is sampled onto a hold capacitor after the reset switch opens, and the comparator compares
-       OUT with the sample (``wacmul_integ`` gains SAMPLE and HOLD, and the comparator's INN takes HOLD).
-     - The project's row ``comp_offset`` (within ±0.3 nA, five mismatch samples, every corner): the
-       bench runs the OTA, reset switch, sample path and comparator through a calibration bit after a
-       saturated one and searches the current at SUM that turns the decision over, so the corner's
-       own capacitance sets the conversion. It prints ``cap_pf`` and the threshold at the comparator
-       (``offset_mv``). Also the offset row.
+     - DNL at most 0.3 LSB and HALF within 0.5 ± 0.05 LSB under mismatch at every corner. HALF is one
+       unit split by a matched pair whose drains are held at the same level, and a fixed half LSB on
+       OUT keeps code 32 at zero.
+     - The project's rows ``dac_dnl`` and ``dac_half`` (0.45 to 0.55 LSB, five mismatch samples, every
+       corner, 0.505 to 0.524 LSB), and the offset row of ``top``. One whole-circuit run at typical
+       without mismatch ends at code 32 after 315 cycles with 0.04 nA of offset.
    * - R23
      - A 0.2 pF hold takes 5 mV from 1 fC of switch injection and an undriven node takes the
        comparator's kickback, while a bare 1 pF hold on OUT takes the phase margin at slow to about 35°.
@@ -193,3 +244,21 @@ from the review of the first circuit and of the revised plan.
        ``comp_offset``, and the project's row ``ota_settle`` (at most 2.5 us from a saturated output to
        1 mV of the reset level, every corner). The falling-edge flop's slack waits for the flow, listed
        as ``logic_flow``.
+   * - R25
+     - The return ratio of each squarer's bias feedback is one at DC and only falls, so a phase margin
+       is undefined for it. The first circuit's 3.5 dB is a shelf, with the bias loop's pole near a
+       sixth of the signal path's, its slow leg the Ib node of three 2/20 gates.
+     - medium
+     - Loop devices of 96/0.5 and the Ib diode and copies at 0.5/10 (from 2/20) move the bias loop's
+       pole up, and the product stays within 0.68 dB of its low-frequency gain.
+     - ``core_peaking`` (0.32 to 0.68 dB). The return-ratio probe bench is not built, listed as
+       ``return_ratio``.
+   * - R26
+     - Matching the copies to 0.5% costs about 1,400 um² per device and a 65 kHz input pole, or more
+       than ±40 mV of input movement in strong inversion, and even then three pairs leave about 3% of
+       full scale at one sigma.
+     - medium
+     - Copies matched by device type (nfet_01v8, 1.47%) at 36 um², with the input moving at most
+       39.3 mV at slow (nominal) and 42.5 mV in the worst mismatch sample.
+     - ``core_dc`` (``vin_swing_mv``, ``vin_v``), ``bandwidth`` (514 kHz at slow, 70 C) and the rows
+       under mismatch.

@@ -62,11 +62,29 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 
 **The input copies read low at slow.** This was the main odd-order error, 6.7% of full scale at slow. The drains of the two input copies sit at the squarer's source node x, which falls as the input rises, while the input diode rises, and at Ix = 200 nA in squarer 3 the copies read 1.5% low (about 7.6 nA). An input error δ moves T by Ix·δ/(2·IB), so squarer 3 needs its input correct to about 0.1%. Every input copy and tail copy now has a low-voltage nfet cascode, biased from its own narrow diode so that the mirror drains sit 0.15 to 0.2 V up. A first bias diode of 1/4 left the drains at 80 mV and the copies still 0.14% low.
 
-**Loop devices in moderate inversion compressed the square.** With W/L = 6 the product I3·I4 read 13% below Ib² at I4 = 230 nA at slow, an error that falls only with the square root of the inversion level. The loop devices are now W/L = 96 at the same 96 um², and the error is about 4%. Linearity is 0.98, 1.81 and 0.44% of full scale at typical, slow and fast.
+**Loop devices in moderate inversion compressed the square.** With W/L = 6 the product I3·I4 read 13% below Ib² at I4 = 230 nA at slow, an error that falls only with the square root of the inversion level. The loop devices are now W/L = 96 at the same 96 um², and the error is about 4%. With the loop devices now at 96/0.5 (see below), linearity on the schematic is 1.07, 1.74 and 0.70% of full scale at typical, slow and fast.
 
 **The T copies carried the systematic offset.** The half-T copy read 1.6% high and the output copies 0.4 to 1.7% high, because their drains sat at other voltages than the T diode's. Low-voltage pfet cascodes on the T mirror bring every copy within 0.1%, and the systematic offset is now -0.44, +0.42 and -1.48 nA at typical, slow and fast.
 
-**Open: linearity under mismatch.** With ten mismatch samples at typical, the core's linearity error is 11 to 34% of full scale, while the row, which is judged without mismatch, reads 0.98%. The error is mostly terms linear in one input, from the current mismatch of the weak-inversion input copies (16/4 lvt, about 2% per copy), which calibration at zero input does not remove. Integration over whole pilot periods cancels such terms for a pilot band with no DC. The top bench's mismatch samples read a pilot error of 1.5 to 4.0% of full scale at typical and at most 8.4% at slow and fast, against 6% and 13%. The real-number model must carry these terms if it is fitted on a mismatched core. No change has been made for it yet.
+**The bias feedback lagged the signal path.** `core_ac` read 3.5 dB of peaking at every corner. The rise is a shelf, not ringing: the return ratio of each bias loop (T to T/2 to Ib) is one at DC and only falls with frequency, and above the loop's bandwidth the square term doubles. Node responses in an AC run showed the loop nodes a and s (96 um² loop devices) and the Ib node, whose three 2/20 gates carry about 0.7 pF, falling off near 250 kHz at typical while T rose 1.34 times. The loop devices are now 96/0.5 (48 um², W/L 192, deeper in weak inversion) and the Ib diode and its two copies 0.5/10. The Ib mirror was tried at several sizes, with the peaking at typical, slow and fast:
+
+| Ib diode and copies | peaking (dB) | copy mismatch, 40 pairs at 100 nA |
+|---|---|---|
+| 2/20 | 3.43, 3.52, 3.24 | 1.13% |
+| 1/14 | 1.65, 1.81, 1.46 | |
+| 1/10 | 0.90, 1.04, 0.75 | 2.17% |
+| 0.5/10 | 0.53, 0.66, 0.39 | 2.37% |
+| 0.5/7 | 0.26, 0.34, 0.17 | 3.26% |
+
+0.5/10 keeps 0.3 dB of margin to the 1 dB row. A difference between the two Ib copies enters the squarer input directly, so the smallest size was not kept. The peaking is now 0.32 to 0.68 dB and the bandwidth at slow and 70 C 514 kHz (`signoff sim signoff/wacmul.toml core_dc core_ac core_thd --corner typical,slow,fast`).
+
+**The input copies were the widest mismatch in the core.** Forty pairs of each candidate, simulated with the kit's mismatch at 200 nA, gave a copy error sigma of 2.38% for the first 16/4 lvt input devices, 1.65% for lvt 4/16 and 1.47% for nfet_01v8 4/8 or 6/6. The standard-threshold nfet has about half the lvt's threshold mismatch. At 4/8 the input moved -41.7 mV at -100 nA at slow, because IB is 163 nA there and the input device is left with 63 nA. 6/6 moves 39.3 mV. The input devices, their copies and the dummy are now nfet_01v8 6/6, and the input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, where the benches return their source resistances.
+
+**Standard-threshold or long tail devices broke the headroom at slow.** A tail diode of lvt 4/16 raised the loop's source node s by 0.11 V, the Ib copies fell into triode with 0.24 V across them at slow, and linearity there rose to 10.5% of full scale. The tail mirror stays lvt 16/4.
+
+**Open: linearity under mismatch.** Each squarer input carries a DC error from four mismatched pairs: the input copy against the input diode, the canceller against the input bias, the tail copy against the tail diode, and the two Ib copies against each other. That error multiplies the other input into terms linear in one input, which calibration at zero input cannot remove. In the first core, five samples at typical read 11.5 to 33.6% of full scale. With the copies above, `core_dc` reads 9.7 to 45.6% at typical, 11.6 to 49.8% at slow and 7.8 to 38.9% at fast over five samples (the project's row `linearity_mismatch`, stretch), and the feedthrough of one input reaches 25.6% of full scale. The two attempts recorded here are the copy sizing and the Ib mirror size. A cancellation drawn from the input device itself was not built. A sampled-current canceller that stores each copy's bias during zeroing would remove the first three pairs, but it holds only while its gate charge holds, and the product must run for hours after one calibration. Matching each pair to the 0.25% that 3% of full scale needs costs about 1,400 um² per device and a 65 kHz pole at the input node. Integration over whole pilot periods removes terms linear in one input for a pilot band with no DC. The gain and THD under mismatch meet their rows, 0.728 to 1.292 and at most 2.31%.
+
+**A loop net took the name of a port.** The first drawing of the squarer named its Ib node ib, and SPICE, which ignores case, joined it to the port IB. A netgen comparison of the drawn hierarchy against the generated flat netlist found it. The net is now loop_bias, and the drawn core matches that netlist device for device.
 
 **A large fold cost THD.** A fold of 80 um² stacks put a pole near 300 kHz in the T1 and T2 paths only, so the paths into the output differed in phase at 40 kHz and THD rose to 3.0%. The fold stays a small strong-inversion device (0.5/20).
 
@@ -99,14 +117,14 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 
 The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. When MSINK leaves saturation near ground, MDRIVE and its replica fall below 0.7 of their normal current, and eight nfet units carry eight times the shortfall from SUM to OUT. Near VDD the replica rises above its reference and four pfet units carry four times the excess from OUT to SUM. The low side holds OUT 16 to 33 mV above ground, so the used swing is untouched at every corner. The bench drives only the low side into clamping, and the high side only to its onset at the end of the rising ramp. Across the used swing the low clamp gate stays within 70 mV of ground, and the high clamp gate, a pfet diode with no current, sits 0.3 to 0.47 V below VDD, so the standard-threshold pfet units see at most 0.17 V of gate drive at the top of the swing. The clamp's channel current into SUM is below 0.01 pA. The drain junctions add about 0.07 pA per device at fast once ngspice's 1 pS of gmin is taken off. The clamp draws about 180 nA, which raises the OTA's current to 2.07 uA at typical, over its 2.0 uA budget. The phase margin falls by 2 to 2.3 degrees to 60.7 at fast, and the recovery of `ota_loop` from a driven output is faster (1.37 us at slow against 1.93 us).
 
-**Open: recovery at slow is close to its limit.** After the overdrive the clamp lets go only as the first stage output moves back, and at slow SUM dips by 6 mV and rings for about 4 us, so the recovery is 4.64 us against 5 us. Smaller clamp units did not change it. No mismatch run of the overdrive bench has been made.
+**Recovery at slow.** Before the reset-level sample was added, the clamp let go only as the first-stage output moved back, and at slow SUM dipped by 6 mV and rang for about 4 us, a recovery of 4.64 us against 5 us. Smaller clamp units did not change it. In the circuit with the sample path and its matching R-C on OUT the recovery is 1.44, 2.00 and 1.13 us at typical, slow and fast (`signoff sim signoff/wacmul.toml integ_overdrive --corner typical,slow,fast`, no mismatch). No mismatch run of the overdrive bench has been made.
 **The comparator read OUT against VREF.** The OTA's offset then entered every decision. The comparator now compares OUT with its own reset level, held on 1 pF of cap_mim_m3_1 by a standard-threshold switch with a half-size dummy. The sample opens half a cycle after the reset switch, so the reset injection and the OTA's recovery tail are inside it, and 47.5 us remain to the strobe. With eight mismatch samples at each corner, the read path's decision offset at SUM is -0.175 to +0.055 nA at typical, -0.245 to +0.055 nA at slow and -0.195 to +0.075 nA at fast. The worst sample is the comparator's own offset (about -10 mV), and the hold follows OUT to within 0.7 mV when the sample opens.
 
 **The comparator's twin R-C slowed the reset.** The first cut put 100 kOhm and 1 pF ahead of the comparator's other input as well, on OUT at all times. The second stage sinks only 1.2 uA, and with 2 pF more to discharge the settling from the upper rail to 1 mV took 4.0 us at slow against 1.9 us before. That input now has 2 MOhm ahead of its 1 pF, which looks the same as the hold over the few nanoseconds of a decision, and the settling is 2.26 us. Its 2 us time constant is short against the 51 us from the start of the reset to the strobe.
 
 **The hold current pulled OUT past VREF.** With 100 kOhm ahead of the hold, the hold capacitor fed OUT on its way down from the upper rail and OUT fell 0.2 V below VREF before it settled, 2.43 us at typical. With 200 kOhm the hold trailed OUT at slow and the rise from the lower rail took 2.49 us. 150 kOhm gives 2.38, 2.31 and 1.71 us at slow, typical and fast.
 
-**Open: settling margin.** The settling row (2.5 us) is met by 0.12 us at slow. Most of the time is the OTA coming back out of saturation, when SUM has left VREF, and no clamp is in this circuit yet.
+**Settling margin.** Without the clamp the settling row (2.5 us) was met by 0.12 us at slow, most of it the OTA coming back out of saturation after SUM had left VREF. With the clamp holding the loop closed the settling is 1.92, 1.68 and 1.72 us at typical, slow and fast (`signoff sim signoff/wacmul.toml ota_loop --corner typical,slow,fast`).
 
 ## Whole circuit
 
@@ -116,5 +134,5 @@ The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. Wh
 
 **The first bit clipped the offset before trim.** With a large offset the integrator leaves its swing a few microseconds into the first bit, and the slope was taken over points outside the swing. The slope is now taken only up to the last point inside it.
 
-**Open: shunt current at the corners.** The top bench returns both 100 MOhm source shunts to a fixed 0.35 V, while the input level is 0.36 V at typical, 0.40 V at slow and 0.32 V at fast, so the shunts carry 0.14, 0.49 and -0.29 nA against a design target of 0.2 nA. Because zeroing holds the pin at the same level, the shunt current during calibration equals that after it within 0.04 nA in every run of the sign-off, and calibration removes it. The input level and its spread are to be stated in the datasheet.
+**Open: shunt current at the corners.** The top bench returns both 100 MOhm source shunts to a fixed level, 0.53 V since the input devices became standard-threshold, while the input level is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast. The shunts then carry 0.01, 0.29 and -0.34 nA against a design target of 0.2 nA (`signoff sim signoff/wacmul.toml top --corner typical,slow,fast`). Because zeroing holds the pin at the same level, the shunt current during calibration equals that after it within 0.04 nA in every sample, and calibration removes it.
 
