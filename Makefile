@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wacmul.toml
 SHELL := /bin/bash
 
-.PHONY: all netlists schematics cosim test top signoff check clean
+.PHONY: all netlists schematics cosim layout layout_png test top signoff check clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 schematics: $(CELLS:%=xschem/%.sch)
 
@@ -25,6 +25,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 cosim: build/cosim/wacmul_cal
+
+layout: build/layout/wacmul_core.gds
+
+# magic reads commands from stdin once the script stops, so an error ends the run at once
+build/layout/wacmul_core.gds: layout/wacmul_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@
+
+layout_png: doc/wacmul_core_layout.png
+
+doc/wacmul_core_layout.png: build/layout/wacmul_core.gds layout/render.py
+	GDS=$< PNG=$@ klayout -zz -r layout/render.py
 
 build/cosim/wacmul_cal: rtl/wacmul_cal.sv benches/wacmul_cal_cosim.sv
 	@mkdir -p build/cosim
