@@ -69,6 +69,8 @@ proc place {name type w l nf gate source drain x y} {
     set cx [expr {($x0 + $x1) / 2}]
     set cy [expr {($y0 + $y1) / 2}]
     set half [expr {[u $w] / 2}]
+
+    # the generator puts the first diffusion strap 0.835 um inside the ring edge, then one every l + 0.29 um
     set pitch [u [expr {$l + 0.29}]]
     set first [expr {$x0 + 167}]
 
@@ -77,13 +79,13 @@ proc place {name type w l nf gate source drain x y} {
     rect metal1 $gx0 $gy0 $gx1 $gy1
     set gy [expr {($gy0 + $gy1) / 2}]
     via1 $cx $gy horizontal
+    via2 $cx $gy
+    lappend pins [list $gate $cx $gy]
 
     # bottom pads of a short gate fall under the metal1 minimum area
     lassign [selected_bbox metal1 $x0 [expr {$y0 + 100}] $x1 [expr {$cy - $half - 10}]] bx0 by0 bx1 by1
     set by [expr {($by0 + $by1) / 2}]
     rect metal1 [expr {min($bx0, $cx - 40)}] [expr {$by - 26}] [expr {max($bx1, $cx + 40)}] [expr {$by + 26}]
-    via2 $cx $gy
-    lappend pins [list $gate $cx $gy]
 
     # source on even stripes, drain on odd ones
     if {$nf == 1} {
@@ -128,6 +130,8 @@ proc row {supply devices} {
         set x [expr {$x1 + $gap}]
         set top [expr {max($top, $y1)}]
     }
+
+    # ring contacts on the bottom side sit 0.15 to 0.38 um above the cell edge
     lappend rails [list $supply [expr {$row_y + 30}] [expr {$row_y + 76}]]
     set row_right [expr {max($row_right, $x)}]
     return $top
@@ -288,7 +292,7 @@ foreach squarer {1 2 3} {
 set row_y [channel [row VDD $devices]]
 
 # T diode and its copies, the half copy at the centre of each group
-proc t_copies {squarer output} {
+proc t_copies {squarer} {
     set s s$squarer
     return [list \
         [list MO1_$squarer plvt 8 16 1 ${s}_t VDD ${s}_mo] \
@@ -306,8 +310,8 @@ proc t_cascodes {squarer output} {
         [list MTC2_$squarer plvt 8 1 1 vcp ${s}_mt ${s}_t] \
         [list MOC2_$squarer plvt 8 1 1 vcp ${s}_mo $output]]
 }
-set row_y [channel [row VDD [concat [t_copies 1 fold] [t_copies 2 fold]]]]
-set devices [concat [t_copies 3 OUT] [t_cascodes 1 fold] [t_cascodes 2 fold] [t_cascodes 3 OUT]]
+set row_y [channel [row VDD [concat [t_copies 1] [t_copies 2]]]]
+set devices [concat [t_copies 3] [t_cascodes 1 fold] [t_cascodes 2 fold] [t_cascodes 3 OUT]]
 lappend devices {MCPD plvt 0.5 8 1 vcp VDD vcp} {MZP pfet 1 0.15 1 ZERO VDD zero_b}
 set row_y [channel [row VDD $devices]]
 

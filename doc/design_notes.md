@@ -118,3 +118,52 @@ The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. Wh
 
 **Open: shunt current at the corners.** The top bench returns both 100 MOhm source shunts to a fixed 0.35 V, while the input level is 0.36 V at typical, 0.40 V at slow and 0.32 V at fast, so the shunts carry 0.14, 0.49 and -0.29 nA against a design target of 0.2 nA. Because zeroing holds the pin at the same level, the shunt current during calibration equals that after it within 0.04 nA in every run of the sign-off, and calibration removes it. The input level and its spread are to be stated in the datasheet.
 
+
+## Layout
+
+The multiplier core is drawn in Magic by `layout/wacmul_core.tcl`, which places the kit's device generators and draws the straps between them (`make layout`, then `make layout_png` for the picture below). Every device has its own guard ring, tied by a metal1 rail along the bottom of its row, so every NMOS body is on the one VSS and every PMOS well on VDD. The layout is flat. The matching rows follow the schematic's hierarchy only in the order of their devices.
+
+![wacmul_core layout](wacmul_core_layout.png)
+
+The core is 279 by 229 um (63,700 um²). It is built from eleven rows of one device polarity each, from the bottom up:
+
+| row | devices |
+|---|---|
+| 1, 2 | the twelve loop devices, two halves each, with a dummy at both ends of each row |
+| 3 | cascode diodes (MAK to MDK), tail diodes and copies (MS, MX) with their cascodes, by squarer |
+| 4 | zeroing switches, input diodes and their copies with cascodes, by input |
+| 5 | IB copies, MIB, MIBP and the three MK stacks |
+| 6 | output fold, cascode bias sinks, MCN and the zero inverter's NMOS |
+| 7, 8 | input bias cancellers of IN1 and of IN2 |
+| 9 | PMOS master, IB into OUT, loop bias diodes and feeds |
+| 10, 11 | T diodes and copies by squarer, their cascodes, MCPD and the zero inverter's PMOS |
+
+Each device has its gate brought up on metal3 from the middle of its top gate contacts, its source from the left end of a metal2 bar over its even diffusion straps and its drain from the right end of a bar over its odd ones. Above each row is a channel with one metal4 track for each net of that row. A net that is used in more than one channel is joined by a vertical metal3 spine to the right of the rows, which also takes the supply rails. The ports are labelled on their spines.
+
+### Matching
+
+Each loop device (W = 96, L = 0.5, 24 fingers) is drawn as two halves of 12 fingers of 4/0.5, the same finger as in the schematic. LVS merges the halves again. Row 1 holds the halves in the order A B C D of squarer 1, then squarer 2, then squarer 3, and row 2 holds the same twelve in reverse, so every loop device has its centroid at the centre of the array and the three squarers are interleaved along the rows. The dummies are two-finger devices of the same 4/0.5 with gate, source and drain on VSS, which LVS drops. The input bias cancellers of each input are mirrored about the centre of their row (MPI, MRO, MR3 and MPD, then the second units in reverse order). The input copies stand in the order MND, MNO, MNI, MN3, with the input diode next to both copies of its signal. Each squarer's T diode units and output copies stand as MO, MT, MH, MT, MO, so that the T diode and the output copy share their centroid with the half copy.
+
+### Results
+
+Magic extracts each finger as a device of its own with the finger's width. With the wiring capacitance removed from the extracted netlist, `core_ac` gives 507.8 kHz at slow and 70 C, against 508.2 kHz for the schematic, so the finger split alone changes nothing. The extraction holds 5.5 pF of wiring in all. The figures below are nominal (no mismatch) and come from `signoff sim signoff/wacmul.toml core_dc core_thd core_ac --corner typical,slow,fast --samples 0` on the extracted core and, with `--schematic`, on the schematic. The benches keep the schematic bias block, OTA and trim DAC around the extracted core. The linearity of the core alone comes from `signoff run signoff/wacmul_core.toml`.
+
+| figure | corner | extracted | schematic |
+|---|---|---|---|
+| linearity, core alone (%FS) | typical, slow, fast | 1.06, 1.50, 0.99 | 1.06, 1.49, 0.99 |
+| linearity (%FS) | typical, slow, fast | 1.08, 1.68, 0.71 | 1.08, 1.68, 0.71 |
+| THD (%) | typical, slow, fast | 0.86, 1.13, 0.72 | 0.93, 1.22, 0.69 |
+| bandwidth at 70 C (kHz) | typical, slow, fast | 373, 342, 409 | 549, 508, 596 |
+| peaking (dB) | typical, slow, fast | 0.09, 0.07, 0.08 | 0.26, 0.39, 0.10 |
+
+The wiring costs a third of the bandwidth, which still meets its 200 kHz row by 142 kHz at slow. Removing the wiring capacitance of one group of nets at a time showed the loss spread over the squarer inputs x1 to x3, the loop nodes, the T nodes, the fold and the input nodes, with no single node dominant. Much of it is coupling between neighbouring spines and tracks at a 0.8 um pitch (84 fF between x1 and x2). A 1.2 um pitch for both gave 362 kHz at slow and 70 C for 39% more area and was not kept.
+
+### Faults met while drawing
+
+**The generator's width is per finger.** `magic::gencell` takes w as the width of one finger, so the first loop half drawn with w = 48 came out 50 um tall. Every multi-finger device is now given W/nf.
+
+**A rerun painted over the previous layout.** Magic's `load` found the last run's wacmul_core.mag in the build folder and the script drew on top of it, so a corrected net list still carried the old straps and LVS reported VDD shorted to VSS, ZERO and OUT. The script now deletes the cells in its output folder before it loads the top cell.
+
+**A renamed copy renamed the nets.** The second half of each canceller row was first made by text substitution on the names of the first half, which also turned IN1's input node into IN2's, and LVS found MPI and MPD with the wrong widths. Both halves are now listed explicitly.
+
+**Short gates under the metal1 minimum area.** The bottom gate contact of each L = 0.15 device (0.29 by 0.23 um) is below the 0.083 um² minimum area in both decks. An enlargement to 0.36 by 0.23 um lands on the limit and still failed, so the pads are now 0.40 by 0.26 um. A spine with a single via was likewise under the 0.24 um² metal3 minimum, and every spine now runs 0.4 um past its last via.
