@@ -121,7 +121,7 @@ The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. Wh
 
 ## Layout
 
-The multiplier core is drawn in Magic by `layout/wacmul_core.tcl`, which places the kit's device generators and draws the straps between them (`make layout`, then `make layout_png` for the picture below). Every device has its own guard ring, tied by a metal1 rail along the bottom of its row, so every NMOS body is on the one VSS and every PMOS well on VDD. The layout is flat. The matching rows follow the schematic's hierarchy only in the order of their devices.
+The multiplier core is drawn in Magic by `layout/wacmul_core.tcl`, which places the kit's device generators and draws the straps between them (`make layout`, then `make layout_png` for the picture below). Every device has its own guard ring, tied by a metal1 rail along the bottom of its row, so every NMOS body is on the one VSS and every PMOS well on VDD. The layout is flat, so the schematic's squarer and input cells appear only as groups of devices within the rows.
 
 ![wacmul_core layout](wacmul_core_layout.png)
 
@@ -156,7 +156,7 @@ Magic extracts each finger as a device of its own with the finger's width. With 
 | bandwidth at 70 C (kHz) | typical, slow, fast | 373, 342, 409 | 549, 508, 596 |
 | peaking (dB) | typical, slow, fast | 0.09, 0.07, 0.08 | 0.26, 0.39, 0.10 |
 
-The wiring costs a third of the bandwidth, which still meets its 200 kHz row by 142 kHz at slow. Removing the wiring capacitance of one group of nets at a time showed the loss spread over the squarer inputs x1 to x3, the loop nodes, the T nodes, the fold and the input nodes, with no single node dominant. Much of it is coupling between neighbouring spines and tracks at a 0.8 um pitch (84 fF between x1 and x2). A 1.2 um pitch for both gave 362 kHz at slow and 70 C for 39% more area and was not kept.
+The wiring costs a third of the bandwidth, which still meets its 200 kHz row by 142 kHz at slow. Removing the wiring capacitance of one group of nets at a time showed the loss spread over the squarer inputs x1 to x3, the loop nodes, the T nodes, the fold and the input nodes, with no single node dominant. Part of it is coupling between neighbouring spines and tracks at a 0.8 um pitch (84 fF between x1 and x2), but a 1.2 um pitch for both gave only 362 kHz at slow and 70 C for 39% more area and was not kept. Shorter tracks, with spines placed among the rows, would be the next step if the bandwidth row ever needs it.
 
 ### Faults met while drawing
 
@@ -166,4 +166,4 @@ The wiring costs a third of the bandwidth, which still meets its 200 kHz row by 
 
 **A renamed copy renamed the nets.** The second half of each canceller row was first made by text substitution on the names of the first half, which also turned IN1's input node into IN2's, and LVS found MPI and MPD with the wrong widths. Both halves are now listed explicitly.
 
-**Short gates under the metal1 minimum area.** The bottom gate contact of each L = 0.15 device (0.29 by 0.23 um) is below the 0.083 um² minimum area in both decks. An enlargement to 0.36 by 0.23 um lands on the limit and still failed, so the pads are now 0.40 by 0.26 um. A spine with a single via was likewise under the 0.24 um² metal3 minimum, and every spine now runs 0.4 um past its last via.
+**Short gates under the metal1 minimum area.** The bottom gate contact of each L = 0.15 device (0.29 by 0.23 um) is below the 0.083 um² minimum area in both decks. A first enlargement to 0.36 by 0.23 um (0.0828 um²) still failed, so the pads are now 0.40 by 0.26 um. A spine with a single via was likewise under the 0.24 um² metal3 minimum, and every spine now runs 0.4 um past its last via.
