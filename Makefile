@@ -28,7 +28,7 @@ cosim: build/cosim/wacmul_cal
 
 layout: build/layout/wacmul_core.gds
 
-# magic reads commands from stdin once the script stops, so an error ends the run at once
+# magic exits 0 even when the script stops on an error, so the run is judged by the GDS it leaves
 build/layout/wacmul_core.gds: layout/wacmul_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout/magic.log 2>&1 < /dev/null
