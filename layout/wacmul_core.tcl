@@ -1,4 +1,4 @@
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out
 cd $out
 
