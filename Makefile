@@ -35,6 +35,7 @@ layout: build/layout/wacmul_core.gds
 # magic exits 0 even when the script stops on an error, so the run is judged by the GDS it leaves
 build/layout/wacmul_core.gds: layout/wacmul_core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@
 

@@ -285,9 +285,9 @@ set devices {
 foreach squarer {1 2 3} {
     set s s$squarer
     lappend devices \
-        [list MQA$squarer pfet 0.5 7 1 ${s}_lb VDD ${s}_ka] \
-        [list MP$squarer pfet 0.5 7 1 ${s}_lb VDD ${s}_lb] \
-        [list MQB$squarer pfet 0.5 7 1 ${s}_lb VDD ${s}_kc]
+        [list MQA$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_ka] \
+        [list MP$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_lb] \
+        [list MQB$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_kc]
 }
 set row_y [channel [row VDD $devices]]
 

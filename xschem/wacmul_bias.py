@@ -54,7 +54,7 @@ cell.mim("C1", "x", "VSS", 7, 7, note="100 fF, holds x low through the supply ra
 # m6 and m7 both carry loop current, so a stopped loop leaves x floating and a high x keeps the kick off.
 # m25 drains x from a copy of the divider current, which flows without the loop, and m24 holds it off
 cell.pfet("M23", "stop", "vdiv", "VDD", "VDD", 0.75, 20, note="copy of m16, 2 nA at typical, flows without the loop")
-cell.nfet("M24", "stop", "ng", "VSS", "VSS", 2, 0.5, note="w/l of m1, short for a small drain on stop")
+cell.nlvt("M24", "stop", "ng", "VSS", "VSS", 2, 0.5, note="w/l of m1, lvt to hold stop down at ff with high resistors")
 cell.nlvt("M25", "x", "stop", "VSS", "VSS", 0.42, 0.5, note="discharge of x, lvt so that stop trips it early")
 
 # outputs for core and ota, 200 nA each
