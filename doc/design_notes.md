@@ -126,6 +126,41 @@ The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. Wh
 
 **Settling margin.** Without the clamp the settling row (2.5 us) was met by 0.12 us at slow, most of it the OTA coming back out of saturation after SUM had left VREF. With the clamp holding the loop closed the settling is 1.92, 1.68 and 1.72 us at typical, slow and fast (`signoff sim signoff/wacmul.toml ota_loop --corner typical,slow,fast`).
 
+## Crossing corners
+
+Each block's shortest bench was run once, without mismatch, at the crossings of the specification's ranges, from a scratch copy of `signoff/wacmul.toml` with five more corners (`signoff sim build/crossings/wacmul_crossings.toml BENCH --corner slow_hot,fast_cold,fast_low_hot,slow_low_rc,fast_high_rc --samples 0`). The scratch copy is made by hand and not committed.
+
+| corner | process, supply, temperature, resistors and capacitors |
+|---|---|
+| slow_hot | ss, 1.62 V, 70 C, high |
+| fast_cold | ff, 1.98 V, 0 C, low |
+| fast_low_hot | ff, 1.62 V, 70 C, low |
+| slow_low_rc | ss, 1.62 V, 0 C, low |
+| fast_high_rc | ff, 1.98 V, 70 C, high |
+
+| bench, figure | slow_hot | fast_cold | fast_low_hot | slow_low_rc | fast_high_rc |
+|---|---|---|---|---|---|
+| core_dc, linearity (%FS), schematic core | 1.08 | 1.00 | 0.84 | 1.82 | 0.97 |
+| core_dc, gain | 1.020 | 0.921 | 0.794 | 0.930 | 0.972 |
+| core_thd, THD (%), schematic core | 0.98 | 0.77 | 0.70 | 0.84 | 0.80 |
+| core_ac, bandwidth at 70 C (kHz), extracted core | 348 | 415 | 405 | 438 | 332 |
+| core_ac, peaking (dB), extracted core | 0.23 | 0.26 | 0.22 | 0.30 | 0.19 |
+| ota_loop, phase margin (deg) | 68.2 | 64.4 | 63.1 | 60.5 | 71.2 |
+| ota_loop, settling (us) | 1.62 | 2.20 | 1.07 | 1.18 | **2.62** |
+| bias_start, settling (us) | 20.2 | 17.7 | 22.8 | 23.5 | 17.7 |
+| bias_restart, restart (us) | 16.1 | 12.2 | 15.8 | 29.5 | 9.3 |
+| integ_overdrive, recovery (us) | 1.81 | 1.18 | 1.20 | 1.09 | 2.55 |
+| integ_overdrive, clamp leakage (pA) | 0.86 | 0.0002 | 0.86 | 0.0003 | 0.86 |
+| dac_dc, DNL (LSB) | 0.037 | 0.034 | 0.035 | 0.033 | 0.039 |
+| dac_dc, ILSB (nA) | 0.88 | 1.13 | 1.08 | 1.23 | 0.84 |
+| comp_offset, read-path offset (nA) | 0.015 | -0.015 | 0.005 | 0.075 | -0.035 |
+
+**The bias oscillated at ff with high resistors.** The first run at fast_high_rc settled only after 99.7 us in `bias_start`, did not restart in `bias_restart`, and left `ota_loop` without a saturated output. The start-up node x swung between 0.65 and 1.95 V with a period near 60 us. The restart node stop is raised by a copy of the divider current and held down by M24 from ng, and at ff with high resistors IB is only 215 nA while the divider at 1.98 V carries its most, so the short 2/0.5 M24 could no longer hold stop down. M24 at 8/0.5 held it, but its drain capacitance slowed the restart of a stopped loop to 75 us at slow_low_rc. M24 is now an lvt device of 2/0.5. The figures above for the bias, the OTA and the overdrive bench are from that circuit.
+
+**Open: integrator settling at fast_high_rc.** The settling from the rail to 1 mV of the reset level takes 2.62 us against the 2.5 us row. IB is lower there than at the fast corner and the hold and matching R-C on OUT are at their largest. It is listed as `crossing_ota_settle`.
+
+The extracted core was not rerun at the crossings in `core_dc` and `core_thd`. No whole-circuit run was made at the crossings.
+
 ## Whole circuit
 
 **Reset release raced a clock edge.** RST_N was released within 0.3 ns of a rising clock edge, so the logic's first cycle depended on the bridges' thresholds and the count read 314. The bench now releases RST_N half a cycle from an edge, and the count is 315.
