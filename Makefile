@@ -5,6 +5,7 @@ CELLS := wacmul_bias wacmul_core wacmul_ota wacmul_dac wacmul_comp
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wacmul.toml
+CORE_CONFIG := signoff/wacmul_core.toml
 SHELL := /bin/bash
 
 .PHONY: all netlists schematics cosim layout layout_png test top signoff check clean
@@ -65,6 +66,8 @@ top: all
 # only a last line of SIGNOFF PASS is signed off; OPEN means every miss is listed in signoff/pending
 signoff: all
 	@mkdir -p build
+	set -o pipefail; signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff_core.log
+	@tail -n 1 build/signoff_core.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 

@@ -149,7 +149,7 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        mismatch are rows of the project's own. Gain and THD met theirs and are binding. Linearity
        under mismatch is not met, and no cancellation drawn from the input device has been built (see
        the design notes).
-     - ``linearity_mismatch`` (stretch, 7.8 to 49.8% of full scale), ``gain_mismatch`` (0.728 to
+     - On the schematic: ``linearity_mismatch`` (stretch, 7.8 to 49.8% of full scale), ``gain_mismatch`` (0.728 to
        1.292) and ``thd_mismatch`` (at most 2.31%), five samples at every corner, from ``core_dc`` and
        ``core_thd``. Listed as ``wacmul:spec:linearity_mismatch``.
    * - R15
@@ -250,8 +250,9 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        sixth of the signal path's, its slow leg the Ib node of three 2/20 gates.
      - medium
      - Loop devices of 96/0.5 and the Ib diode and copies at 0.5/10 (from 2/20) move the bias loop's
-       pole up, and the product stays within 0.68 dB of its low-frequency gain.
-     - ``core_peaking`` (0.32 to 0.68 dB). The return-ratio probe bench is not built, listed as
+       pole up, and the product stays within 0.68 dB of its low-frequency gain on the schematic and
+       0.25 dB on the extracted core.
+     - ``core_peaking`` (0.21 to 0.25 dB on the extracted core). The return-ratio probe bench is not built, listed as
        ``return_ratio``.
    * - R26
      - Matching the copies to 0.5% costs about 1,400 um² per device and a 65 kHz input pole, or more
@@ -260,5 +261,5 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - medium
      - Copies matched by device type (nfet_01v8, 1.47%) at 36 um², with the input moving at most
        39.3 mV at slow (nominal) and 42.5 mV in the worst mismatch sample.
-     - ``core_dc`` (``vin_swing_mv``, ``vin_v``), ``bandwidth`` (514 kHz at slow, 70 C) and the rows
+     - ``core_dc`` (``vin_swing_mv``, ``vin_v``), ``bandwidth`` (348 kHz at slow, 70 C, extracted) and the rows
        under mismatch.

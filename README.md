@@ -8,43 +8,65 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
  IN1 ──┐                                            INT_RST
  IN2 ──┤  wacmul_core              SUM  ┌────────────┴────────┐
  ZERO ─┤  3 squarer loops   ──OUT──┬────┤ wacmul_integ         ├── OUT ──┬──> loop error
- IB ───┘  Ib = IB − T/2            │    │ OTA, 1 pF, reset     │         │
-                                   │    └─────────VREF─────────┘    wacmul_comp ── COMP
-                  wacmul_dac ──────┘                                StrongARM vs VREF
+ IB ───┘  Ib = IB − T/2            │    │ OTA, 1 pF, reset,    │         │
+                                   │    │ clamp, hold of the   ├─ HOLD ──┤
+                                   │    │ reset level          │    wacmul_comp ── COMP
+                  wacmul_dac ──────┘    └─────────VREF─────────┘    StrongARM, OUT vs HOLD
                   TRIM[5:0], HALF                                        │
  wacmul_bias ── IB_CORE, IB_OTA, IB_DAC, VREF        wacmul_cal <── CLK, RST_N, COMP
-                                                     TRIM, ZERO, HALF, INT_RST, COMP_CLK, DONE
+                                                     TRIM, ZERO, HALF, INT_RST, SAMPLE,
+                                                     COMP_CLK, DONE
 ```
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), in the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-23, at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
+The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are still schematics, so signoff prints every row "on the schematic". Figures come from `signoff sim` runs of 2026-12-24 at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
 
-| row | limit | worst | where | bench |
+| row | limit | worst | where | view | run |
+|---|---|---|---|---|---|
+| linearity error | ≤ 3 %FS | 1.75 %FS | slow | extracted core | core_dc |
+| linearity error, core alone | ≤ 3 %FS | 1.50 %FS | slow | extracted core | core_alone, `signoff run signoff/wacmul_core.toml` |
+| gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.767 to 1.243 | fast, slow | extracted core | core_dc |
+| THD | ≤ 3 % (1.5 % typical, stretch) | 1.11 % (0.83 % typical) | slow | extracted core | core_thd |
+| bandwidth, slow at 70 C | ≥ 200 kHz | 348 kHz | slow | extracted core | core_ac |
+| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.61 nA (0.39 nA typical) | fast | schematic core | top |
+| offset before trim | reported | −20.8 to +7.4 nA | fast, slow | schematic core | top |
+| calibration | ≤ 320 cycles | 315 cycles | every sample | schematic core | top |
+| pilot error, typical | ≤ 6 %FS | 0.79 %FS | typical | schematic core | top |
+| pilot error | ≤ 13 %FS | 8.28 %FS | slow | schematic core | top |
+| supply current, typical | ≤ 12 uA | 7.66 uA | typical | schematic core | top |
+| integrator phase margin | ≥ 55° | 64.1° | fast | schematic | ota_loop |
+| bias start-up | ≤ 50 us | 18.6 us | slow | schematic | bias_start |
+
+Rows of the project's own:
+
+| row | limit | worst | where | run |
 |---|---|---|---|---|
-| linearity error | ≤ 3 %FS | 1.81 %FS | slow | core_dc |
-| gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.763 to 1.231 | fast, slow | core_dc |
-| THD | ≤ 3 % (1.5 % typical, stretch) | 1.30 % (0.98 % typical) | slow | core_thd |
-| bandwidth, slow at 70 C | ≥ 200 kHz | 410 kHz | slow | core_ac |
-| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.70 nA (0.50 nA typical) | fast, sample 4 | top |
-| offset before trim | reported | −12.1 to +5.8 nA | fast, typical | top |
-| calibration | ≤ 320 cycles | 315 cycles | every run | top |
-| pilot error, typical | ≤ 6 %FS | 2.12 %FS | typical | top |
-| pilot error | ≤ 13 %FS | 6.04 %FS | fast | top |
-| supply current, typical | ≤ 12 uA | 7.56 uA | typical | top |
-| integrator phase margin | ≥ 55° | 62.8° | fast | ota_loop |
-| bias start-up | ≤ 50 us | 18.6 us | slow | bias_start |
-| offset after a 0 to 70 C warm-up, and back | ≤ 1.5 nA | 0.79 nA | typical, sample 5 | cal_warmup |
-| comparator offset with kickback, at the integrator input | ±0.3 nA | 0.118 nA | typical, sample 3 | comp_offset |
+| bias restart after a dip or a stopped loop | ≤ 50 us | 35.2 us | slow | bias_restart |
+| integrator recovery after 40 us of overdrive | ≤ 5 us | 2.87 us | slow | integ_overdrive |
+| clamp leakage into SUM | ≤ 10 pA | 0.86 pA | fast | integ_overdrive |
+| integrator settling inside the reset | ≤ 2.5 us | 1.92 us | typical | ota_loop |
+| read-path offset at SUM, with mismatch | ±0.3 nA | −0.165 nA | slow | comp_offset |
+| trim DAC DNL, with mismatch | ≤ 0.3 LSB | 0.21 LSB | slow | dac_dc |
+| HALF step, with mismatch | 0.45 to 0.55 LSB | 0.488 to 0.533 LSB | slow | dac_dc |
+| offset after a 0 to 70 C warm-up, and back | ≤ 1.5 nA | 1.15 nA | slow | cal_warmup |
+| product peaking | ≤ 1 dB | 0.25 dB | typical | core_ac, extracted core |
+| gain under mismatch | 0.65 to 1.35 | 0.728 to 1.292 | fast, slow | core_dc, schematic core |
+| THD under mismatch | ≤ 3 % | 2.31 % | slow | core_thd, schematic core |
+| linearity under mismatch (stretch) | ≤ 3 %FS | 49.8 %FS, not met | slow | core_dc, schematic core |
+| offset with the pilot reference on | ≤ 0.5 nA | 0.53 nA, not met | slow | top, schematic core |
 
-The last two rows are the project's own. The real-number model, the logic's self-checking bench, reset test and flow are not built yet, so their rows are open in `signoff/pending`, and the verdict is SIGNOFF OPEN. Supply current in the top run is 6.2 uA at slow and 9.8 uA at fast.
+The whole-circuit figures were taken before the core's layout key was set. The pilot error at slow, 8.28 %FS, is from a mismatch sample. The input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, and moves by at most 39.3 mV over ±100 nA (core_dc, nominal). ILSB is 0.97 to 1.00 nA at typical, 0.89 to 0.92 nA at slow and 1.09 to 1.12 nA at fast over five samples, and at slow the trim range is −27.7 to +27.8 nA at its narrowest (dac_dc).
+
+The real-number model, the logic's self-checking bench, reset test and flow are not built yet, and two of the project's rows are not met, so the verdict is SIGNOFF OPEN. Every open item is listed in `signoff/pending`. `doc/design_notes.md` keeps the failures met on the way and the crossing-corner table, and `doc/design_review.rst` the review findings with the run that covers each.
 
 ## Blocks
 
 | block | view | file |
 |---|---|---|
+| wacmul_core | xschem, drawn | `xschem/wacmul_core.sch` with `wacmul_squarer.sch` (three times) and `wacmul_input.sch` (twice) |
+| wacmul_core layout | Magic | `layout/wacmul_core.tcl`, picture in `doc/wacmul_core_layout.png` |
 | wacmul_bias | xschem | `xschem/wacmul_bias.py` types out `.sch` and `.sym` |
-| wacmul_core | xschem | `xschem/wacmul_core.py` |
 | wacmul_ota | xschem | `xschem/wacmul_ota.py` |
 | wacmul_dac | xschem | `xschem/wacmul_dac.py` |
 | wacmul_comp | xschem | `xschem/wacmul_comp.py` |
@@ -52,11 +74,11 @@ The last two rows are the project's own. The real-number model, the logic's self
 | wacmul | SPICE, hand-written | `spice/wacmul.spice` |
 | wacmul_cal | SystemVerilog | `rtl/wacmul_cal.sv` |
 
-The schematics and symbols are generated by the Python scripts beside them (through `xschem/schgen.py`) and are committed with them. Each device carries the reason for its size as a note beside it.
+The core's schematics are drawn with wires and titled sections, and the layout follows their groups. The other leaf schematics and symbols are still generated by the Python scripts beside them (through `xschem/schgen.py`) and are committed with them. Each device carries the reason for its size as a note beside it.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml` and, for the drawn core, `signoff/wacmul_core.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`.
 
 ## Commands
 
@@ -64,8 +86,10 @@ The main job, the whole circuit at typical (bias start-up, calibration, then pil
 
     make top
 
-The tests (measurement and logic tests, then `signoff run` whole):
+The tests (measurement and logic tests, then `signoff run` whole on the drawn core's configuration and on the whole IP's):
 
     make check
 
-One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took 93 s on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The whole sign-off took 4 min 55 s on 8 cores.
+One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took about two minutes on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The layout and its picture:
+
+    make layout layout_png

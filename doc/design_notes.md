@@ -76,7 +76,7 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 | 0.5/10 | 0.53, 0.66, 0.39 | 2.37% |
 | 0.5/7 | 0.26, 0.34, 0.17 | 3.26% |
 
-0.5/10 keeps 0.3 dB of margin to the 1 dB row. A difference between the two Ib copies enters the squarer input directly, so the smallest size was not kept. The peaking is now 0.32 to 0.68 dB and the bandwidth at slow and 70 C 514 kHz (`signoff sim signoff/wacmul.toml core_dc core_ac core_thd --corner typical,slow,fast`).
+0.5/10 keeps 0.3 dB of margin to the 1 dB row. A difference between the two Ib copies enters the squarer input directly, so the smallest size was not kept. On the schematic the peaking is now 0.32 to 0.68 dB and the bandwidth at slow and 70 C 514 kHz, and on the extracted core 0.21 to 0.25 dB and 348 kHz (`signoff sim signoff/wacmul.toml core_dc core_ac core_thd --corner typical,slow,fast`, with and without `--schematic`).
 
 **The input copies were the widest mismatch in the core.** Forty pairs of each candidate, simulated with the kit's mismatch at 200 nA, gave a copy error sigma of 2.38% for the first 16/4 lvt input devices, 1.65% for lvt 4/16 and 1.47% for nfet_01v8 4/8 or 6/6. The standard-threshold nfet has about half the lvt's threshold mismatch. At 4/8 the input moved -41.7 mV at -100 nA at slow, because IB is 163 nA there and the input device is left with 63 nA. 6/6 moves 39.3 mV. The input devices, their copies and the dummy are now nfet_01v8 6/6, and the input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, where the benches return their source resistances.
 
@@ -204,12 +204,12 @@ Magic extracts each finger as a device of its own with the finger's width. With 
 | figure | corner | extracted | schematic |
 |---|---|---|---|
 | linearity, core alone (%FS) | typical, slow, fast | 1.06, 1.50, 0.99 | 1.06, 1.49, 0.99 |
-| linearity (%FS) | typical, slow, fast | 1.08, 1.68, 0.71 | 1.08, 1.68, 0.71 |
-| THD (%) | typical, slow, fast | 0.86, 1.13, 0.72 | 0.93, 1.22, 0.69 |
-| bandwidth at 70 C (kHz) | typical, slow, fast | 373, 342, 409 | 549, 508, 596 |
-| peaking (dB) | typical, slow, fast | 0.09, 0.07, 0.08 | 0.26, 0.39, 0.10 |
+| linearity (%FS) | typical, slow, fast | 1.07, 1.75, 0.70 | 1.07, 1.74, 0.70 |
+| THD (%) | typical, slow, fast | 0.83, 1.11, 0.69 | 0.68 to 1.19, 1.19 at slow |
+| bandwidth at 70 C (kHz) | typical, slow, fast | 379, 348, 415 | 556, 514, 605 |
+| peaking (dB) | typical, slow, fast | 0.25, 0.21, 0.22 | 0.53, 0.68, 0.32 |
 
-The wiring costs a third of the bandwidth, which still meets its 200 kHz row by 142 kHz at slow. Removing the wiring capacitance of one group of nets at a time showed the loss spread over the squarer inputs x1 to x3, the loop nodes, the T nodes, the fold and the input nodes, with no single node dominant. Part of it is coupling between neighbouring spines and tracks at a 0.8 um pitch (84 fF between x1 and x2), but a 1.2 um pitch for both gave only 362 kHz at slow and 70 C for 39% more area and was not kept. Shorter tracks, with spines placed among the rows, would be the next step if the bandwidth row ever needs it.
+The core-alone figures were taken with the bias-loop mirrors at 0.5/7 and the others with them at 0.5/10, the present size. The wiring costs a third of the bandwidth, which still meets its 200 kHz row by 148 kHz at slow. Removing the wiring capacitance of one group of nets at a time showed the loss spread over the squarer inputs x1 to x3, the loop nodes, the T nodes, the fold and the input nodes, with no single node dominant. Part of it is coupling between neighbouring spines and tracks at a 0.8 um pitch (84 fF between x1 and x2), but a 1.2 um pitch for both gave only 362 kHz at slow and 70 C for 39% more area and was not kept. Shorter tracks, with spines placed among the rows, would be the next step if the bandwidth row ever needs it.
 
 ### Faults met while drawing
 
