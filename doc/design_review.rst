@@ -146,12 +146,13 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - high
      - Input devices and copies of nfet_01v8 6/6 (copy sigma 1.47% against 2.38%), loop devices of
        48 um², and ``core_dc`` prints the feedthrough of each input. Linearity, gain and THD under
-       mismatch are rows of the project's own. Gain and THD met theirs and are binding. Linearity
-       under mismatch is not met, and no cancellation drawn from the input device has been built (see
-       the design notes).
-     - On the schematic: ``linearity_mismatch`` (stretch, 7.8 to 49.8% of full scale), ``gain_mismatch`` (0.728 to
-       1.292) and ``thd_mismatch`` (at most 2.31%), five samples at every corner, from ``core_dc`` and
-       ``core_thd``. Listed as ``wacmul:spec:linearity_mismatch``.
+       mismatch are rows of the project's own. The gain row is met and binding. Linearity and THD
+       under mismatch are not met on the extracted core and stay stretch rows, and no cancellation
+       drawn from the input device has been built (see the design notes).
+     - On the extracted core: ``linearity_mismatch`` (stretch, 12.4 to 37.0% of full scale),
+       ``gain_mismatch`` (0.718 to 1.274) and ``thd_mismatch`` (stretch, 0.62 to 4.41%), five samples at
+       every corner, from ``core_dc`` and ``core_thd``. Listed as ``linearity_mismatch`` and
+       ``thd_mismatch``.
    * - R15
      - The in-phase and anti-phase pilot windows of a slow-corner sample averaged +0.67 nA against a
        quiet offset of +0.06 nA, because the square of the always-present pilot reference does not
@@ -161,7 +162,8 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        0.5/20 units each side) are matched to about 1.2%, and the input copies to 1.47%. ``top``
        prints the mean of the two pilot windows less the quiet offset.
      - The project's row ``pilot_offset`` (at most 0.5 nA, five samples, every corner): 0.10 to
-       0.53 nA, missed by one sample at slow, listed as ``wacmul:spec:pilot_offset``.
+       0.53 nA on the schematic core, and 0.65 nA in one sample at typical on the extracted core,
+       listed as ``wacmul:spec:pilot_offset``.
    * - R16
      - ``core_ac`` read 3.5 dB of peaking at every corner, and nothing showed how the squarers' bias
        feedback behaved. Products at 90 and 110 kHz came out 9% and 15% high.
