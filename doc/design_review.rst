@@ -162,8 +162,8 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        0.5/20 units each side) are matched to about 1.2%, and the input copies to 1.47%. ``top``
        prints the mean of the two pilot windows less the quiet offset.
      - The project's row ``pilot_offset`` (at most 0.5 nA, five samples, every corner): 0.10 to
-       0.53 nA on the schematic core, and 0.65 nA in one sample at typical on the extracted core,
-       listed as ``wacmul:spec:pilot_offset``.
+       0.53 nA on the schematic core, and up to 0.90 nA on the extracted core (4 of 15 samples above
+       the limit), listed as ``wacmul:spec:pilot_offset``.
    * - R16
      - ``core_ac`` read 3.5 dB of peaking at every corner, and nothing showed how the squarers' bias
        feedback behaved. Products at 90 and 110 kHz came out 9% and 15% high.

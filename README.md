@@ -20,7 +20,7 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
 
 ## Results
 
-The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are still schematics, so signoff prints every row "on the schematic". Figures come from `signoff sim` runs of 2026-12-24 at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
+The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are still schematics, so signoff prints every row "on the schematic". Figures come from the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-24 and from `signoff sim` runs of the same benches that day, at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
 
 | row | limit | worst | where | view | run |
 |---|---|---|---|---|---|
@@ -29,12 +29,12 @@ The core is drawn in Magic and its rows are simulated on the extracted layout. T
 | gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.767 to 1.243 | fast, slow | extracted core | core_dc |
 | THD | ≤ 3 % (1.5 % typical, stretch) | 1.11 % (0.83 % typical) | slow | extracted core | core_thd |
 | bandwidth, slow at 70 C | ≥ 200 kHz | 348 kHz | slow | extracted core | core_ac |
-| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.61 nA (0.39 nA typical) | fast | schematic core | top |
-| offset before trim | reported | −20.8 to +7.4 nA | fast, slow | schematic core | top |
-| calibration | ≤ 320 cycles | 315 cycles | every sample | schematic core | top |
-| pilot error, typical | ≤ 6 %FS | 0.79 %FS | typical | schematic core | top |
-| pilot error | ≤ 13 %FS | 8.28 %FS | slow | schematic core | top |
-| supply current, typical | ≤ 12 uA | 7.66 uA | typical | schematic core | top |
+| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.59 nA (0.43 nA typical) | fast | extracted core | top |
+| offset before trim | reported | −11.7 to +1.2 nA | every corner | extracted core | top |
+| calibration | ≤ 320 cycles | 315 cycles | every sample | extracted core | top |
+| pilot error, typical | ≤ 6 %FS | 0.83 %FS | typical | extracted core | top |
+| pilot error | ≤ 13 %FS | 6.17 %FS | slow | extracted core | top |
+| supply current, typical | ≤ 12 uA | 7.65 uA | typical | extracted core | top |
 | integrator phase margin | ≥ 55° | 64.1° | fast | schematic | ota_loop |
 | bias start-up | ≤ 50 us | 18.6 us | slow | schematic | bias_start |
 
@@ -54,9 +54,9 @@ Rows of the project's own:
 | gain under mismatch | 0.65 to 1.35 | 0.718 to 1.274 | fast, slow | core_dc, extracted core |
 | THD under mismatch (stretch) | ≤ 3 % | 4.41 %, not met | slow | core_thd, extracted core |
 | linearity under mismatch (stretch) | ≤ 3 %FS | 37.0 %FS, not met | slow | core_dc, extracted core |
-| offset with the pilot reference on | ≤ 0.5 nA | 0.65 nA, not met | typical | top, extracted core (`signoff run`) |
+| offset with the pilot reference on | ≤ 0.5 nA | 0.90 nA, not met in 4 of 15 samples | slow | top, extracted core |
 
-The whole-circuit figures were taken before the core's layout key was set. The pilot error at slow, 8.28 %FS, is from a mismatch sample. The input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, and moves by at most 39.3 mV over ±100 nA (core_dc, nominal). ILSB is 0.97 to 1.00 nA at typical, 0.89 to 0.92 nA at slow and 1.09 to 1.12 nA at fast over five samples, and at slow the trim range is −27.7 to +27.8 nA at its narrowest (dac_dc).
+The input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, and moves by at most 39.3 mV over ±100 nA (core_dc, nominal). ILSB is 0.97 to 1.00 nA at typical, 0.89 to 0.92 nA at slow and 1.09 to 1.12 nA at fast over five samples, and at slow the trim range is −27.7 to +27.8 nA at its narrowest (dac_dc).
 
 The real-number model, the logic's self-checking bench, reset test and flow are not built yet, and one row of the project's own and two of its stretch rows are not met, so the verdict is SIGNOFF OPEN. Every open item is listed in `signoff/pending`. `doc/design_notes.md` keeps the failures met on the way and the crossing-corner table, and `doc/design_review.rst` the review findings with the run that covers each.
 
