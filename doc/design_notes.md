@@ -84,6 +84,8 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 
 **Open: linearity under mismatch.** Each squarer input carries a DC error from four mismatched pairs: the input copy against the input diode, the canceller against the input bias, the tail copy against the tail diode, and the two Ib copies against each other. That error multiplies the other input into terms linear in one input, which calibration at zero input cannot remove. In the first core, five samples at typical read 11.5 to 33.6% of full scale. With the copies above, `core_dc` reads 9.7 to 45.6% at typical, 11.6 to 49.8% at slow and 7.8 to 38.9% at fast over five samples (the project's row `linearity_mismatch`, stretch), and the feedthrough of one input reaches 25.6% of full scale. The two attempts recorded here are the copy sizing and the Ib mirror size. A cancellation drawn from the input device itself was not built. A sampled-current canceller that stores each copy's bias during zeroing would remove the first three pairs, but it holds only while its gate charge holds, and the product must run for hours after one calibration. Matching each pair to the 0.25% that 3% of full scale needs costs about 1,400 um² per device and a 65 kHz pole at the input node. Integration over whole pilot periods removes terms linear in one input for a pilot band with no DC. On the schematic the gain and THD under mismatch met their rows, 0.728 to 1.292 and at most 2.31%. On the extracted core, with the same seeds but other draws, the gain reads 0.718 to 1.274 and the THD 0.62 to 4.41%, three samples above 3%, so the THD row stays a stretch row and the gain row is binding (`signoff sim signoff/wacmul.toml core_dc core_thd`).
 
+**Larger input devices were tried against the pilot offset.** The offset with the pilot reference on follows the gain difference between the paths of the pilot input into squarers 2 and 3, and the input copies are the larger share of it. With the input diode, its copies and the dummy at 8/8 (copy sigma 1.09%), the sign-off samples of `top` read at most 0.79 nA with 2 of 15 above 0.5 nA, against 0.90 nA and 4 of 15 at 6/6, and the THD under mismatch fell to 1.93% at worst. The input node's own pole, read in `core_ac` at typical on the extracted core with the bench's 0.2 pF source capacitance taken off, fell from 1.11 MHz to 0.69 MHz, below the 1 MHz that the diode nodes are held to, so 6/6 was kept (`signoff sim signoff/wacmul.toml top core_dc core_thd core_ac`).
+
 **Open: a wider offset spread on the extracted core.** The offset of the core at code 32 in `core_dc` spreads with a sigma of 10 to 12 nA over five samples on the extracted core, against 5 to 6 nA on the schematic. The extracted netlist carries every finger as a device of its own, and the kit's mismatch model picks its coefficients by each device's bin, so the finger width may set a larger draw than the whole device. The cause is not confirmed. The whole-circuit offset rows still pass in every sample, and the trim range covers about 2.5 sigma of this spread at slow.
 
 **A loop net took the name of a port.** The first drawing of the squarer named its Ib node ib, and SPICE, which ignores case, joined it to the port IB. A netgen comparison of the drawn hierarchy against the generated flat netlist found it. The net is now loop_bias, and the drawn core matches that netlist device for device.
