@@ -148,6 +148,7 @@ N 220 -410 420 -410 {lab=pt}
 N 180 -460 160 -460 {lab=t}
 N 160 -460 160 -520 {lab=t}
 N 160 -460 160 -300 {lab=t}
+C {lab_wire.sym} 160 -400 1 0 {name=l60 sig_type=std_logic lab=t}
 N 160 -300 220 -300 {lab=t}
 N 160 -520 360 -520 {lab=t}
 N 360 -520 360 -460 {lab=t}
