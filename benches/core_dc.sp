@@ -63,6 +63,10 @@ let f2 = mean(b * y) / mean(b * b)
 let feedthrough1_pct = abs(f1) * 100e-9 / 25e-9 * 100
 let feedthrough2_pct = abs(f2) * 100e-9 / 25e-9 * 100
 let k_norm = k * 400e-9
+
+* part of the output even in IN2 at zero IN1, as the DC it leaves under a 100 nA sine on IN2
+* (mean of sin^2 is 1/2, so half of the even part at 100 nA)
+let pilot_even_na = (y[4] + y[76]) / 4 * 1e9
 let offset_na = iout[40] * 1e9
 let vin_v = v(in1)[40]
 let swing1 = vecmax(abs(v(in1) - v(in1)[40]))
@@ -73,6 +77,7 @@ echo "k_norm = $&k_norm"
 echo "offset_na = $&offset_na"
 echo "feedthrough1_pct = $&feedthrough1_pct"
 echo "feedthrough2_pct = $&feedthrough2_pct"
+echo "pilot_even_na = $&pilot_even_na"
 echo "vin_v = $&vin_v"
 echo "vin_swing_mv = $&vin_swing_mv"
 .endc

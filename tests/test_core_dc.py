@@ -1,0 +1,91 @@
+"""Known-answer tests of the core_dc bench's fit: its control lines run on an ideal product."""
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.join(ROOT, "benches", "core_dc.sp")
+TOY = os.path.join(ROOT, "tests", "cases", "core_dc_toy.sp")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def control_lines():
+    with open(BENCH) as handle:
+        text = handle.read()
+    start = text.index("\n.control")
+    end = text.index("\n.endc", start)
+    return text[start + 1:end + len("\n.endc") + 1]
+
+
+def run_toy(params=None, drop=None):
+    """Runs the toy product with the bench's control lines, returns (figures, output, exit code)."""
+    with open(TOY) as handle:
+        toy = handle.read()
+    for name, value in (params or {}).items():
+        toy = re.sub(r"\b%s=\S+" % name, "%s=%s" % (name, value), toy, count=1)
+    if drop:
+        toy = "\n".join(line for line in toy.splitlines() if not line.startswith(drop))
+    with tempfile.TemporaryDirectory() as folder:
+        deck = os.path.join(folder, "toy.sp")
+        with open(deck, "w") as handle:
+            handle.write(toy + "\n" + control_lines() + ".end\n")
+        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
+                                cwd=folder, timeout=120)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures, output, result.returncode
+
+
+class KnownProduct(unittest.TestCase):
+    def test_gain_feedthrough_square_and_offset(self):
+        figures, output, code = run_toy()
+        self.assertEqual(code, 0, output)
+        self.assertAlmostEqual(figures["k_norm"], 1.2, places=4)
+        self.assertAlmostEqual(figures["feedthrough1_pct"], 20.0, places=3)
+        self.assertAlmostEqual(figures["feedthrough2_pct"], 0.0, places=3)
+        # 5 nA of feedthrough and 1 nA of square at full scale, against 25 nA
+        self.assertAlmostEqual(figures["linearity_pct"], 24.0, places=3)
+        self.assertAlmostEqual(figures["pilot_even_na"], 0.5, places=4)
+        self.assertAlmostEqual(figures["offset_na"], -2.0, places=4)
+        self.assertAlmostEqual(figures["vin_v"], 0.53, places=6)
+        self.assertAlmostEqual(figures["vin_swing_mv"], 100.0, places=3)
+
+    def test_signs(self):
+        figures, output, code = run_toy({"k": -3e6, "f1": -0.05, "c": -1e5, "offset": "2n"})
+        self.assertEqual(code, 0, output)
+        self.assertAlmostEqual(figures["k_norm"], -1.2, places=4)
+        self.assertAlmostEqual(figures["feedthrough1_pct"], 20.0, places=3)
+        self.assertAlmostEqual(figures["linearity_pct"], 24.0, places=3)
+        self.assertAlmostEqual(figures["pilot_even_na"], -0.5, places=4)
+        self.assertAlmostEqual(figures["offset_na"], 2.0, places=4)
+
+    def test_each_input_in_turn(self):
+        figures, output, code = run_toy({"f1": 0, "f2": 0.1, "c": 0})
+        self.assertAlmostEqual(figures["feedthrough1_pct"], 0.0, places=3)
+        self.assertAlmostEqual(figures["feedthrough2_pct"], 40.0, places=3)
+        self.assertAlmostEqual(figures["linearity_pct"], 40.0, places=3)
+        self.assertAlmostEqual(figures["pilot_even_na"], 0.0, places=4)
+
+    def test_larger_swing_on_either_input(self):
+        for r1, r2 in (("1meg", "0.5meg"), ("0.5meg", "1meg")):
+            figures, output, code = run_toy({"r1": r1, "r2": r2})
+            self.assertAlmostEqual(figures["vin_swing_mv"], 100.0, places=3, msg=(r1, r2))
+
+    def test_missing_output_fails(self):
+        figures, output, code = run_toy(drop="Vmeas")
+        self.assertNotIn("linearity_pct", figures)
+        self.assertNotIn("k_norm", figures)
+        self.assertIn("rror", output)
+
+
+if __name__ == "__main__":
+    unittest.main()
