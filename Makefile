@@ -8,7 +8,7 @@ CONFIG := signoff/wacmul.toml
 CORE_CONFIG := signoff/wacmul_core.toml
 SHELL := /bin/bash
 
-.PHONY: all netlists schematics cosim layout layout_png test top signoff check clean
+.PHONY: all netlists schematics cosim layout layout_png test top experiments signoff check clean
 
 all: netlists cosim layout
 
@@ -62,6 +62,10 @@ test: build/tests/cal_search
 # the whole circuit at typical, calibration then pilot detection
 top: all
 	signoff sim $(CONFIG) top --corner typical
+
+# core variants under mismatch at typical, outside CI; figures in doc/design_notes.md
+experiments: netlists
+	python3 experiments/core_variants.py | tee build/experiments.log
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every miss is listed in signoff/pending
 signoff: all

@@ -147,8 +147,10 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - Input devices and copies of nfet_01v8 6/6 (copy sigma 1.47% against 2.38%), loop devices of
        48 um², and ``core_dc`` prints the feedthrough of each input. Linearity, gain and THD under
        mismatch are rows of the project's own. The gain row is met and binding. Linearity and THD
-       under mismatch are not met on the extracted core and stay stretch rows, and no cancellation
-       drawn from the input device has been built (see the design notes).
+       under mismatch are not met on the extracted core and stay stretch rows. A cancellation drawn
+       from each input copy, modelled as a perfect memory of the copy's current at zero input, still
+       left 13.0 to 23.4% at typical, because the squarers' own input offsets remain, so it was not
+       built (see the design notes).
      - On the extracted core: ``linearity_mismatch`` (stretch, 12.4 to 37.0% of full scale),
        ``gain_mismatch`` (0.718 to 1.274) and ``thd_mismatch`` (stretch, 0.62 to 4.41%), five samples at
        every corner, from ``core_dc`` and ``core_thd``. Listed as ``linearity_mismatch`` and
@@ -163,13 +165,16 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        prints the mean of the two pilot windows less the quiet offset.
      - The project's row ``pilot_offset`` (at most 0.5 nA, five samples, every corner): 0.10 to
        0.53 nA on the schematic core, and up to 0.90 nA on the extracted core (4 of 15 samples above
-       the limit), listed as ``wacmul:spec:pilot_offset``.
+       the limit), listed as ``wacmul:spec:pilot_offset``. ``core_dc`` estimates the same term from
+       its DC grid (``pilot_even_na``), and ``make experiments`` shows that rotating the roles of
+       squarers 2 and 3 would leave at most 0.04 nA. The rotation is not built.
    * - R16
      - ``core_ac`` read 3.5 dB of peaking at every corner, and nothing showed how the squarers' bias
        feedback behaved. Products at 90 and 110 kHz came out 9% and 15% high.
      - medium
      - See R25.
-     - The project's row ``core_peaking`` (at most 1 dB, every corner, ``core_ac``).
+     - The project's rows ``core_peaking`` (at most 1 dB, every corner, ``core_ac``) and ``bias_loop_pole``
+       (the bias loop's pole at least half the signal path's, ``bias_loop``).
    * - R17
      - The start-up node x is pulled down only by M7, whose gate is on ng. A supply dip that stops the
        loop leaves M6 and M7 both off, x holds its charge, and with x high the kick stays off, so a
@@ -254,8 +259,11 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - Loop devices of 96/0.5 and the Ib diode and copies at 0.5/10 (from 2/20) move the bias loop's
        pole up, and the product stays within 0.68 dB of its low-frequency gain on the schematic and
        0.25 dB on the extracted core.
-     - ``core_peaking`` (0.21 to 0.25 dB on the extracted core). The return-ratio probe bench is not built, listed as
-       ``return_ratio``.
+     - ``core_peaking`` (0.21 to 0.25 dB on the extracted core), and the probe bench ``bias_loop``, which reads
+       each squarer's return ratio from the impedance of its Ib node with the loop closed and with it
+       killed at the T node. On the extracted core the return ratio is 0.97 to 1.00 at zero input, its
+       -3 dB frequency 170 to 187 kHz, and the product's -3 dB frequency with the loops held open
+       178 to 185 kHz, so the row ``bias_loop_pole`` (at least 0.5) reads 0.96 to 0.99.
    * - R26
      - Matching the copies to 0.5% costs about 1,400 um² per device and a 65 kHz input pole, or more
        than ±40 mV of input movement in strong inversion, and even then three pairs leave about 3% of

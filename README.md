@@ -51,6 +51,7 @@ Rows of the project's own:
 | HALF step, with mismatch | 0.45 to 0.55 LSB | 0.488 to 0.533 LSB | slow | dac_dc |
 | offset after a 0 to 70 C warm-up, and back | ≤ 1.5 nA | 1.15 nA | slow | cal_warmup |
 | product peaking | ≤ 1 dB | 0.25 dB | typical | core_ac, extracted core |
+| bias-loop pole against the signal path's | ≥ 0.5 | 0.96 | slow | bias_loop, extracted core |
 | gain under mismatch | 0.65 to 1.35 | 0.718 to 1.274 | fast, slow | core_dc, extracted core |
 | THD under mismatch (stretch) | ≤ 3 % | 4.41 %, not met | slow | core_thd, extracted core |
 | linearity under mismatch (stretch) | ≤ 3 %FS | 37.0 %FS, not met | slow | core_dc, extracted core |
@@ -93,3 +94,7 @@ The tests (measurement and logic tests, then `signoff run` whole on the drawn co
 One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took about two minutes on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The layout and its picture:
 
     make layout layout_png
+
+The core variants under mismatch that the design notes quote (rotations of the squarers' roles and a sampled canceller, at typical on the schematic, about 15 minutes):
+
+    make experiments

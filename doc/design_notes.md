@@ -76,15 +76,31 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 | 0.5/10 | 0.53, 0.66, 0.39 | 2.37% |
 | 0.5/7 | 0.26, 0.34, 0.17 | 3.26% |
 
-0.5/10 keeps 0.3 dB of margin to the 1 dB row. A difference between the two Ib copies enters the squarer input directly, so the smallest size was not kept. On the schematic the peaking is now 0.32 to 0.68 dB and the bandwidth at slow and 70 C 514 kHz, and on the extracted core 0.21 to 0.25 dB and 348 kHz (`signoff sim signoff/wacmul.toml core_dc core_ac core_thd --corner typical,slow,fast`, with and without `--schematic`).
+0.5/10 keeps 0.3 dB of margin to the 1 dB row. A difference between the two Ib copies enters the squarer input directly, so the smallest size was not kept. On the schematic the peaking is now 0.32 to 0.68 dB and the bandwidth at slow and 70 C 514 kHz, and on the extracted core 0.21 to 0.25 dB and 348 kHz (`signoff sim signoff/wacmul.toml core_dc core_ac core_thd --corner typical,slow,fast`, with and without `--schematic`). The probe bench `bias_loop` reads each squarer's return ratio as Zk/Zcl - 1 at its Ib node, where Zcl is the node's impedance with the loop closed and Zk with 1 F from the T node to VDD, which kills the loop for AC alone. On the extracted core the return ratio is 0.97 to 1.00 at zero input with its -3 dB frequency at 170 to 187 kHz, and with every Ib node held at AC ground the product's -3 dB frequency is 178 to 185 kHz, so the bias loop's pole sits at 0.96 to 0.99 of the signal path's (row `bias_loop_pole`, at least 0.5; `signoff sim signoff/wacmul.toml bias_loop --corner typical,slow,fast`).
 
 **The input copies were the widest mismatch in the core.** Forty pairs of each candidate, simulated with the kit's mismatch at 200 nA, gave a copy error sigma of 2.38% for the first 16/4 lvt input devices, 1.65% for lvt 4/16 and 1.47% for nfet_01v8 4/8 or 6/6. The standard-threshold nfet has about half the lvt's threshold mismatch. At 4/8 the input moved -41.7 mV at -100 nA at slow, because IB is 163 nA there and the input device is left with 63 nA. 6/6 moves 39.3 mV. The input devices, their copies and the dummy are now nfet_01v8 6/6, and the input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, where the benches return their source resistances.
 
 **Standard-threshold or long tail devices broke the headroom at slow.** A tail diode of lvt 4/16 raised the loop's source node s by 0.11 V, the Ib copies fell into triode with 0.24 V across them at slow, and linearity there rose to 10.5% of full scale. The tail mirror stays lvt 16/4.
 
-**Open: linearity under mismatch.** Each squarer input carries a DC error from four mismatched pairs: the input copy against the input diode, the canceller against the input bias, the tail copy against the tail diode, and the two Ib copies against each other. That error multiplies the other input into terms linear in one input, which calibration at zero input cannot remove. In the first core, five samples at typical read 11.5 to 33.6% of full scale. With the copies above, `core_dc` reads 9.7 to 45.6% at typical, 11.6 to 49.8% at slow and 7.8 to 38.9% at fast over five samples (the project's row `linearity_mismatch`, stretch), and the feedthrough of one input reaches 25.6% of full scale. The two attempts recorded here are the copy sizing and the Ib mirror size. A cancellation drawn from the input device itself was not built. A sampled-current canceller that stores each copy's bias during zeroing would remove the first three pairs, but it holds only while its gate charge holds, and the product must run for hours after one calibration. Matching each pair to the 0.25% that 3% of full scale needs costs about 1,400 um² per device and a 65 kHz pole at the input node. Integration over whole pilot periods removes terms linear in one input for a pilot band with no DC. On the schematic the gain and THD under mismatch met their rows, 0.728 to 1.292 and at most 2.31%. On the extracted core, with the same seeds but other draws, the gain reads 0.718 to 1.274 and the THD 0.62 to 4.41%, three samples above 3%, so the THD row stays a stretch row and the gain row is binding (`signoff sim signoff/wacmul.toml core_dc core_thd`).
+**Open: linearity under mismatch.** Each squarer input carries a DC error from mismatched pairs: the input copy against the input diode, the canceller against the input bias, the tail copy against the tail diode, and the two Ib copies against each other. That error multiplies the other input into terms linear in one input, which calibration at zero input cannot remove. In the first core, five samples at typical read 11.5 to 33.6% of full scale. With the copies above, `core_dc` reads 9.7 to 45.6% at typical, 11.6 to 49.8% at slow and 7.8 to 38.9% at fast over five samples on the schematic, and 12.4 to 37.0% on the extracted core (the project's row `linearity_mismatch`, stretch). Three attempts are recorded: the copy sizing above, the Ib mirror size (R25's table), and a cancellation drawn from the input device itself. For the third, each canceller was replaced by a current source set to its own copy's current at zero input, which is what a sampled-current canceller stores during zeroing with no charge injection and no droop (`make experiments`, variant `memory`, typical, schematic). The five samples read 13.0 to 23.4% against 12.2 to 39.0% with the mirrored cancellers, so even a perfect memory leaves most of the error. The rest is the squarers' own input-referred offset (tail copy, Ib copies and loop devices), which no canceller at the input sees. A real memory would also have to hold its gate charge for hours after one calibration. Matching each pair to the 0.25% that 3% of full scale needs costs about 1,400 um² per device and a 65 kHz pole at the input node. Terms linear in one input would cancel under chopping of both inputs and the output, which the plan does not have. Integration over whole pilot periods removes them for a pilot band with no DC.
 
-**Larger input devices were tried against the pilot offset.** The offset with the pilot reference on follows the gain difference between the paths of the pilot input into squarers 2 and 3, and the input copies are the larger share of it. With the input diode, its copies and the dummy at 8/8 (copy sigma 1.09%), the sign-off samples of `top` read at most 0.79 nA with 2 of 15 above 0.5 nA, against 0.90 nA and 4 of 15 at 6/6, and the THD under mismatch fell to 1.93% at worst. The input node's own pole, read in `core_ac` at typical on the extracted core with the bench's 0.2 pF source capacitance taken off, fell from 1.11 MHz to 0.69 MHz, below the 1 MHz that the diode nodes are held to, so 6/6 was kept (`signoff sim signoff/wacmul.toml top core_dc core_thd core_ac`).
+**Gain and THD under mismatch.** On the schematic the gain and THD under mismatch met their rows, 0.728 to 1.292 and at most 2.31%. On the extracted core, with the same seeds but other draws, the gain reads 0.718 to 1.274 and the THD 0.62 to 4.41%, three samples above 3%, so the THD row stays a stretch row and the gain row is binding (`signoff sim signoff/wacmul.toml core_dc core_thd`). The second harmonic comes from the difference in square gain between the paths of IN1 into squarers 1 and 3. Input devices at 8/8 met the THD row (1.93%) but put the input pole below 1 MHz (next note). The third attempt is the rotation described below.
+
+**Larger input devices were tried against the pilot offset.** With the input diode, its copies and the dummy at 8/8 (copy sigma 1.09%), the sign-off samples of `top` read at most 0.79 nA with 2 of 15 above 0.5 nA, against 0.90 nA and 4 of 15 at 6/6, and the THD under mismatch fell to 1.93% at worst. The input node's own pole, read in `core_ac` at typical on the extracted core with the bench's 0.2 pF source capacitance taken off, fell from 1.11 MHz to 0.69 MHz, below the 1 MHz that the diode nodes are held to, so 6/6 was kept (`signoff sim signoff/wacmul.toml top core_dc core_thd core_ac`).
+
+**The pilot offset has no single source.** `core_dc` prints the DC that a 100 nA sine on IN2 would leave through the terms even in IN2 (`pilot_even_na`, half the even part at 100 nA), which is the offset with the pilot reference on without a whole-circuit run. Five samples at typical on the schematic read -0.69 to +0.59 nA. Each group of devices in turn was made four times wider with the same draws (`build/experiments` scratch variants, not kept): the Ib mirror, the IB copies, the fold, the T copies, the loop devices, the K devices, the tail mirror and the input devices. None moved every sample by more than about a third, and the input copies of IN2, exchanged between squarers 2 and 3, moved the samples both ways. The gain of each path from IN2 to the output differs through every stage of both squarers.
+
+**Rotating the squarers' roles removes the even terms.** The third attempt against the pilot offset and the THD under mismatch exchanges the roles of two squarers and of one input's two copies, so that each squarer spends equal time on each path. `make experiments` runs the four states of each rotation as netlist variants with the same draws (typical, five samples, schematic) and takes their mean, which is what equal time in each state would leave:
+
+| sample | pilot DC, static (nA) | pilot DC, squarers 2 and 3 rotated (nA) | second harmonic, static (%) | second harmonic, squarers 1 and 3 rotated (%) |
+|---|---|---|---|---|
+| 1 | 0.551 | 0.023 | 1.58 | 0.35 |
+| 2 | -0.163 | -0.023 | 1.46 | 0.14 |
+| 3 | 0.587 | 0.000 | 2.49 | 0.12 |
+| 4 | -0.693 | 0.037 | 0.01 | 0.19 |
+| 5 | 0.096 | -0.022 | 0.14 | 0.01 |
+
+The rotation is not built. It needs current switches at the three squarer inputs and two outputs, a rotation count from the logic held in step with the 48-cycle windows and the pilot periods, charge injection at each change kept well under 0.1 nA on average, and a new layout. The rows `pilot_offset` and `thd_mismatch` stay listed with their figures until then. The rotation leaves the terms linear in one input as they are.
 
 **Open: a wider offset spread on the extracted core.** The offset of the core at code 32 in `core_dc` spreads with a sigma of 10 to 12 nA over five samples on the extracted core, against 5 to 6 nA on the schematic. The extracted netlist carries every finger as a device of its own, and the kit's mismatch model picks its coefficients by each device's bin, so the finger width may set a larger draw than the whole device. The cause is not confirmed. The whole-circuit offset rows still pass in every sample, and the trim range covers about 2.5 sigma of this spread at slow.
 
