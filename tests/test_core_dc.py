@@ -7,19 +7,20 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "core_dc.sp")
+ALONE = os.path.join(ROOT, "benches", "core_alone.sp")
 TOY = os.path.join(ROOT, "tests", "cases", "core_dc_toy.sp")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def control_lines():
-    with open(BENCH) as handle:
+def control_lines(bench=BENCH):
+    with open(bench) as handle:
         text = handle.read()
     start = text.index("\n.control")
     end = text.index("\n.endc", start)
     return text[start + 1:end + len("\n.endc") + 1]
 
 
-def run_toy(params=None, drop=None):
+def run_toy(params=None, drop=None, bench=BENCH):
     """Runs the toy product with the bench's control lines, returns (figures, output, exit code)."""
     with open(TOY) as handle:
         toy = handle.read()
@@ -30,7 +31,7 @@ def run_toy(params=None, drop=None):
     with tempfile.TemporaryDirectory() as folder:
         deck = os.path.join(folder, "toy.sp")
         with open(deck, "w") as handle:
-            handle.write(toy + "\n" + control_lines() + ".end\n")
+            handle.write(toy + "\n" + control_lines(bench) + ".end\n")
         result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
                                 cwd=folder, timeout=120)
     output = result.stdout + result.stderr
@@ -84,6 +85,29 @@ class KnownProduct(unittest.TestCase):
         figures, output, code = run_toy(drop="Vmeas")
         self.assertNotIn("linearity_pct", figures)
         self.assertNotIn("k_norm", figures)
+        self.assertIn("rror", output)
+
+
+
+class CoreAloneFit(unittest.TestCase):
+    """core_alone, the drawn core's own bench, makes the same fit."""
+
+    def test_gain_linearity_and_offset(self):
+        figures, output, code = run_toy(bench=ALONE)
+        self.assertEqual(code, 0, output)
+        self.assertAlmostEqual(figures["k_norm"], 1.2, places=4)
+        self.assertAlmostEqual(figures["linearity_pct"], 24.0, places=3)
+        self.assertAlmostEqual(figures["offset_na"], -2.0, places=4)
+
+    def test_signs(self):
+        figures, output, code = run_toy({"k": -3e6, "f1": -0.05, "offset": "2n"}, bench=ALONE)
+        self.assertAlmostEqual(figures["k_norm"], -1.2, places=4)
+        self.assertAlmostEqual(figures["linearity_pct"], 24.0, places=3)
+        self.assertAlmostEqual(figures["offset_na"], 2.0, places=4)
+
+    def test_missing_output_fails(self):
+        figures, output, code = run_toy(drop="Vmeas", bench=ALONE)
+        self.assertNotIn("linearity_pct", figures)
         self.assertIn("rror", output)
 
 
