@@ -76,7 +76,7 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 | 0.5/10 | 0.53, 0.66, 0.39 | 2.37% |
 | 0.5/7 | 0.26, 0.34, 0.17 | 3.26% |
 
-0.5/10 keeps 0.3 dB of margin to the 1 dB row. A difference between the two Ib copies enters the squarer input directly, so the smallest size was not kept. On the schematic the peaking is now 0.32 to 0.68 dB and the bandwidth at slow and 70 C 514 kHz, and on the extracted core 0.21 to 0.25 dB and 348 kHz (`signoff sim signoff/wacmul.toml core_dc core_ac core_thd --corner typical,slow,fast`, with and without `--schematic`). The probe bench `bias_loop` reads each squarer's return ratio as Zk/Zcl - 1 at its Ib node, where Zcl is the node's impedance with the loop closed and Zk with 1 F from the T node to VDD, which kills the loop for AC alone. On the extracted core the return ratio is 0.97 to 1.00 at zero input with its -3 dB frequency at 170 to 187 kHz, and with every Ib node held at AC ground the product's -3 dB frequency is 178 to 185 kHz, so the bias loop's pole sits at 0.96 to 0.99 of the signal path's (row `bias_loop_pole`, at least 0.5; `signoff sim signoff/wacmul.toml bias_loop --corner typical,slow,fast`).
+0.5/10 keeps 0.3 dB of margin to the 1 dB row. A difference between the two Ib copies enters the squarer input directly, so the smallest size was not kept. On the schematic the peaking is now 0.32 to 0.68 dB and the bandwidth at slow and 70 C 514 kHz, and on the extracted core 0.21 to 0.25 dB and 348 kHz (`signoff sim signoff/wacmul.toml core_dc core_ac core_thd --corner typical,slow,fast`, with and without `--schematic`). The probe bench `bias_loop` reads each squarer's return ratio as Zk/Zcl - 1 at its Ib node, where Zcl is the node's impedance with the loop closed and Zk with 1 F from the T node to VDD, which kills the loop for AC alone. On the extracted core the return ratio is 0.97 to 1.00 at zero input with its -3 dB frequency at 170 to 187 kHz, and with every Ib node held at AC ground the product's -3 dB frequency is 178 to 185 kHz, so the bias loop's pole sits at 0.96 to 0.99 of the signal path's (row `bias_loop_pole`, at least 0.5, from `signoff sim signoff/wacmul.toml bias_loop --corner typical,slow,fast`).
 
 **The input copies were the widest mismatch in the core.** Forty pairs of each candidate, simulated with the kit's mismatch at 200 nA, gave a copy error sigma of 2.38% for the first 16/4 lvt input devices, 1.65% for lvt 4/16 and 1.47% for nfet_01v8 4/8 or 6/6. The standard-threshold nfet has about half the lvt's threshold mismatch. At 4/8 the input moved -41.7 mV at -100 nA at slow, because IB is 163 nA there and the input device is left with 63 nA. 6/6 moves 39.3 mV. The input devices, their copies and the dummy are now nfet_01v8 6/6, and the input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, where the benches return their source resistances.
 
