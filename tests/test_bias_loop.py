@@ -1,47 +1,18 @@
 """Known-answer tests of the bias_loop bench's measurement: its control lines run on ideal loops."""
 import os
-import re
-import subprocess
-import tempfile
+import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "benches", "bias_loop.sp")
-TOY = os.path.join(ROOT, "tests", "cases", "bias_loop_toy.sp")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import toy_deck  # noqa: E402
 
-def control_lines():
-    with open(BENCH) as handle:
-        text = handle.read()
-    start = text.index("\n.control")
-    end = text.index("\n.endc", start)
-    return text[start + 1:end + len("\n.endc") + 1]
+BENCH = os.path.join(toy_deck.ROOT, "benches", "bias_loop.sp")
+TOY = os.path.join(toy_deck.ROOT, "tests", "cases", "bias_loop_toy.sp")
 
 
 def run_toy(params=None, drop=None):
-    """Runs the toy circuit with the bench's control lines, returns (figures, ngspice output)."""
-    with open(TOY) as handle:
-        toy = handle.read()
-    for name, value in (params or {}).items():
-        toy = re.sub(r"\b%s=\S+" % name, "%s=%s" % (name, value), toy, count=1)
-    if drop:
-        toy = "\n".join(line for line in toy.splitlines() if not line.startswith(drop))
-    with tempfile.TemporaryDirectory() as folder:
-        deck = os.path.join(folder, "toy.sp")
-        with open(deck, "w") as handle:
-            handle.write(toy + "\n" + control_lines() + ".end\n")
-        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
-                                cwd=folder, timeout=120)
-    output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    figures, output, _ = toy_deck.run(TOY, BENCH, params, drop)
     return figures, output
 
 

@@ -1,49 +1,19 @@
 """Known-answer tests of the core_dc bench's fit: its control lines run on an ideal product."""
 import os
-import re
-import subprocess
-import tempfile
+import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "benches", "core_dc.sp")
-ALONE = os.path.join(ROOT, "benches", "core_alone.sp")
-TOY = os.path.join(ROOT, "tests", "cases", "core_dc_toy.sp")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import toy_deck  # noqa: E402
 
-def control_lines(bench=BENCH):
-    with open(bench) as handle:
-        text = handle.read()
-    start = text.index("\n.control")
-    end = text.index("\n.endc", start)
-    return text[start + 1:end + len("\n.endc") + 1]
+BENCH = os.path.join(toy_deck.ROOT, "benches", "core_dc.sp")
+ALONE = os.path.join(toy_deck.ROOT, "benches", "core_alone.sp")
+TOY = os.path.join(toy_deck.ROOT, "tests", "cases", "core_dc_toy.sp")
 
 
 def run_toy(params=None, drop=None, bench=BENCH):
-    """Runs the toy product with the bench's control lines, returns (figures, output, exit code)."""
-    with open(TOY) as handle:
-        toy = handle.read()
-    for name, value in (params or {}).items():
-        toy = re.sub(r"\b%s=\S+" % name, "%s=%s" % (name, value), toy, count=1)
-    if drop:
-        toy = "\n".join(line for line in toy.splitlines() if not line.startswith(drop))
-    with tempfile.TemporaryDirectory() as folder:
-        deck = os.path.join(folder, "toy.sp")
-        with open(deck, "w") as handle:
-            handle.write(toy + "\n" + control_lines(bench) + ".end\n")
-        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
-                                cwd=folder, timeout=120)
-    output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures, output, result.returncode
+    return toy_deck.run(TOY, bench, params, drop)
 
 
 class KnownProduct(unittest.TestCase):
