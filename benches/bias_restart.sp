@@ -39,6 +39,9 @@ XMdisturb xstop.ng disturb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 a
 
 .control
 * the return edge starts at 83 us, the disturbance ends at 65 us, and the run ends at 200 us
+let t_return = 83e-6
+let t_released = 65e-6
+let t_end = 200e-6
 let restart = vector(2)
 let index = 0
 
@@ -50,18 +53,18 @@ foreach level 0 1.0
   meas tran ib_before avg i(vcore) from=50u to=60u
   meas tran ib_final avg i(vcore) from=190u to=200u
   let band = abs(i(vcore) - ib_final) / abs(ib_final)
-  let t_settle = 83e-6
-  meas tran band_max max band from=83u to=200u
+  let t_settle = t_return
+  meas tran band_max max band from=$&t_return to=$&t_end
   if band_max > 0.02
-    meas tran t_settle when band=0.02 cross=last from=83u to=200u
+    meas tran t_settle when band=0.02 cross=last from=$&t_return to=$&t_end
   end
 
   * a bias that never comes back reads as the whole window after the dip, which fails the row
   if abs(ib_final - ib_before) > 0.02 * abs(ib_before)
     echo "note: dip to $level V, bias at $&ib_final A at the end against $&ib_before A before"
-    let restart[index] = 117
+    let restart[index] = (t_end - t_return) * 1e6
   else
-    let restart[index] = (t_settle - 83e-6) * 1e6
+    let restart[index] = (t_settle - t_return) * 1e6
   end
   let index = index + 1
 end
@@ -71,12 +74,12 @@ meas tran stop_before avg i(vstop) from=50u to=60u
 meas tran stop_final avg i(vstop) from=190u to=200u
 if abs(stop_final - stop_before) < 0.02 * abs(stop_before)
   let band_stop = abs(i(vstop) - stop_final) / abs(stop_final)
-  meas tran t_stop when band_stop=0.02 cross=last from=65u to=200u
-  let stopped_us = (t_stop - 65e-6) * 1e6
+  meas tran t_stop when band_stop=0.02 cross=last from=$&t_released to=$&t_end
+  let stopped_us = (t_stop - t_released) * 1e6
   echo "stopped_us = $&stopped_us"
 else
   echo "note: the stopped copy carries $&stop_final A at the end against $&stop_before A before"
-  let stopped_us = 135
+  let stopped_us = (t_end - t_released) * 1e6
   echo "stopped_us = $&stopped_us"
 end
 
