@@ -6,6 +6,7 @@ XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wacmul.toml
 CORE_CONFIG := signoff/wacmul_core.toml
+LOGIC := rtl/wacmul_clock_gate.sv rtl/wacmul_cal.sv
 SHELL := /bin/bash
 
 .PHONY: all netlists schematics cosim layout layout_png test top experiments signoff check clean
@@ -45,11 +46,11 @@ layout_png: doc/wacmul_core_layout.png
 doc/wacmul_core_layout.png: build/layout/wacmul_core.gds layout/render.py
 	GDS=$< PNG=$@ klayout -zz -r layout/render.py
 
-build/cosim/wacmul_cal: rtl/wacmul_cal.sv benches/wacmul_cal_cosim.sv
+build/cosim/wacmul_cal: $(LOGIC) benches/wacmul_cal_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-build/tests/cal_search: rtl/wacmul_cal.sv tests/cal_search_tb.sv
+build/tests/cal_search: $(LOGIC) tests/cal_search_tb.sv
 	@mkdir -p build/tests
 	iverilog -g2012 -o $@ $^
 

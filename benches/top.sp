@@ -33,11 +33,11 @@ Vrst rst_n 0 pwl(0 0 60.5u 0 60.505u {vdd})
 * calibration logic in d_cosim
 Aadc [clk rst_n comp] [d_clk d_rst_n d_comp] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/3} in_high={2*vdd/3} rise_delay=1n fall_delay=1n)
-Acal [d_clk d_rst_n d_comp] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_sample
-+ d_comp_clk d_done] cal
+Acal [d_clk d_rst_n d_comp] [d_comp_invalid d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst
++ d_sample d_comp_clk d_done] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wacmul_cal"]
-Adac [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_sample d_comp_clk d_done]
-+ [trim5 trim4 trim3 trim2 trim1 trim0 zero half int_rst sample clk_comp done] dac_logic
+Adac [d_comp_invalid d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst d_sample d_comp_clk
++ d_done] [comp_invalid trim5 trim4 trim3 trim2 trim1 trim0 zero half int_rst sample clk_comp done] dac_logic
 .model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * copy of the integrator capacitor, ramped to read its value at this corner

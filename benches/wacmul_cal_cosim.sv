@@ -3,7 +3,7 @@
 // d_cosim wants one input vector and one output vector
 module wacmul_cal_cosim (
     input  logic [2:0]  inputs,
-    output logic [11:0] outputs
+    output logic [12:0] outputs
 );
 
     wacmul_cal cal (
@@ -16,7 +16,8 @@ module wacmul_cal_cosim (
         .int_rst (outputs[3]),
         .sample  (outputs[2]),
         .comp_clk(outputs[1]),
-        .done    (outputs[0])
+        .done    (outputs[0]),
+        .comp_invalid(outputs[12])
     );
 
 endmodule

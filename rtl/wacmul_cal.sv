@@ -8,7 +8,8 @@ module wacmul_cal (
     output logic       int_rst,
     output logic       sample,
     output logic       comp_clk,
-    output logic       done
+    output logic       done,
+    output logic       comp_invalid
 );
 
     localparam int START_CYCLES = 2;
@@ -20,32 +21,48 @@ module wacmul_cal (
     phase_t     phase;
     logic [5:0] count;
     logic [2:0] bit_index;
+    logic       comp_bit;
+    logic       comp_unknown;
     logic [5:0] kept;
     logic       sample_tail;
+    logic       search_clk;
+
+    // the search clock stops once DONE is high, so the logic draws no clock power in operation
+    wacmul_clock_gate gate (
+        .clk      (clk),
+        .enable   (!done),
+        .gated_clk(search_clk)
+    );
+
+    // an unknown comparator output drops the bit and raises comp_invalid until the next reset.
+    // Both tests fold to constants in synthesis, where comp is always 0 or 1.
+    assign comp_unknown = (comp !== 1'b0) && (comp !== 1'b1);
+    assign comp_bit = (comp === 1'b1);
 
     // comp is read a full cycle after the strobe, so a slow decision never reaches a flop
-    assign kept = comp ? trim : (trim & ~(6'd1 << bit_index));
+    assign kept = comp_bit ? trim : (trim & ~(6'd1 << bit_index));
 
     // the sample stays closed half a cycle past the reset, so that it takes in the reset switch's
     // injection and the OTA's recovery tail. The falling-edge flop makes a half-cycle path from int_rst.
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(negedge search_clk or negedge rst_n) begin
         if (!rst_n) sample_tail <= 1'b1;
         else        sample_tail <= int_rst;
     end
 
     assign sample = int_rst | sample_tail;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase     <= START;
-            count     <= '0;
-            bit_index <= 3'd5;
-            trim      <= 6'd32;
-            zero      <= 1'b1;
-            half      <= 1'b0;
-            int_rst   <= 1'b1;
-            comp_clk  <= 1'b0;
-            done      <= 1'b0;
+            phase        <= START;
+            count        <= '0;
+            bit_index    <= 3'd5;
+            trim         <= 6'd32;
+            zero         <= 1'b1;
+            half         <= 1'b0;
+            int_rst      <= 1'b1;
+            comp_clk     <= 1'b0;
+            done         <= 1'b0;
+            comp_invalid <= 1'b0;
         end else begin
             case (phase)
                 START: begin
@@ -79,12 +96,13 @@ module wacmul_cal (
                 STROBE: begin
                     comp_clk <= 1'b0;
                     count    <= 6'd1;
+                    if (comp_unknown) comp_invalid <= 1'b1;
                     if (bit_index == 3'd0) begin
-                        phase   <= HANDOVER;
-                        trim    <= kept;
-                        zero    <= 1'b0;
-                        half    <= 1'b1;
-                        done    <= 1'b1;
+                        phase <= HANDOVER;
+                        trim  <= kept;
+                        zero  <= 1'b0;
+                        half  <= 1'b1;
+                        done  <= 1'b1;
                     end else begin
                         phase     <= RESET;
                         bit_index <= bit_index - 3'd1;
@@ -93,7 +111,20 @@ module wacmul_cal (
                     end
                 end
 
-                default: ;
+                HANDOVER: ;
+
+                // unused phase codes restart the search
+                default: begin
+                    phase     <= START;
+                    count     <= '0;
+                    bit_index <= 3'd5;
+                    trim      <= 6'd32;
+                    zero      <= 1'b1;
+                    half      <= 1'b0;
+                    int_rst   <= 1'b1;
+                    comp_clk  <= 1'b0;
+                    done      <= 1'b0;
+                end
             endcase
         end
     end

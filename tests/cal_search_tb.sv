@@ -6,7 +6,7 @@ module cal_search_tb;
     logic       rst_n = 1'b0;
     logic       comp = 1'b0;
     logic [5:0] trim;
-    logic       zero, half, int_rst, sample, comp_clk, done;
+    logic       zero, half, int_rst, sample, comp_clk, done, comp_invalid;
 
     real offset_na;
     int  cycles;
