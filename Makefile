@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/wacmul_core.toml
 LOGIC := rtl/wacmul_clock_gate.sv rtl/wacmul_cal.sv
 SHELL := /bin/bash
 
-.PHONY: all netlists schematics cosim layout layout_png test top experiments signoff check clean
+.PHONY: all netlists schematics cosim layout layout_png test logic top experiments signoff check clean
 
 all: netlists cosim layout
 
@@ -50,15 +50,14 @@ build/cosim/wacmul_cal: $(LOGIC) benches/wacmul_cal_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-build/tests/cal_search: $(LOGIC) tests/cal_search_tb.sv
-	@mkdir -p build/tests
-	iverilog -g2012 -o $@ $^
-
-# unit tests of the measurements and the search logic
-test: build/tests/cal_search
+# unit tests of the measurements
+test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
-	vvp -n build/tests/cal_search | tee build/tests/cal_search.log
-	@grep -qx PASS build/tests/cal_search.log
+
+# the logic's self-checking bench and reset test, as sign-off runs them
+logic:
+	sh benches/logic.sh logic_tb
+	sh benches/logic.sh logic_reset
 
 # the whole circuit at typical, calibration then pilot detection
 top: all

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module wacmul_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,9 +18,14 @@ module wacmul_cal (
     localparam int RESET_CYCLES = 3;
     localparam int INTEGRATE_CYCLES = 48;
 
-    typedef enum logic [2:0] {START, RESET, INTEGRATE, STROBE, HANDOVER} phase_t;
+    // three codes of the phase are unused
+    localparam logic [2:0] START = 3'd0;
+    localparam logic [2:0] RESET = 3'd1;
+    localparam logic [2:0] INTEGRATE = 3'd2;
+    localparam logic [2:0] STROBE = 3'd3;
+    localparam logic [2:0] HANDOVER = 3'd4;
 
-    phase_t     phase;
+    logic [2:0] phase;
     logic [5:0] count;
     logic [2:0] bit_index;
     logic       comp_bit;

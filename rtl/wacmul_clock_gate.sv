@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module wacmul_clock_gate (
     input  logic clk,
     input  logic enable,
