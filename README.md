@@ -59,7 +59,20 @@ Rows of the project's own:
 
 The input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, and moves by at most 39.3 mV over ±100 nA (core_dc, nominal). ILSB is 0.97 to 1.00 nA at typical, 0.89 to 0.92 nA at slow and 1.09 to 1.12 nA at fast over five samples, and at slow the trim range is −27.7 to +27.8 nA at its narrowest (dac_dc).
 
-The real-number model, the logic's self-checking bench, reset test and flow are not built yet, and one row of the project's own and two of its stretch rows are not met, so the verdict is SIGNOFF OPEN. Every open item is listed in `signoff/pending`. `doc/design_notes.md` keeps the failures met on the way and the crossing-corner table, and `doc/design_review.rst` the review findings with the run that covers each.
+The calibration logic is placed and routed by the stock OpenROAD flow on sky130hd (`flow/`), and the logic_flow bench times the routed layout with its extracted parasitics, one corner at a time with a 5% derate, at ss, 1.60 V, 100 C and at ff, 1.95 V, −40 C, which bracket the specification's range. Its figures come from `signoff sim signoff/wacmul.toml logic_flow --corner typical`:
+
+| figure | limit | value | where |
+|---|---|---|---|
+| detailed-route violations | 0 | 0 | routed layout |
+| setup slack | ≥ 0 | 296.7 ns | ss, 1.60 V, 100 C |
+| hold slack | ≥ 0 | 0.215 ns | ff, 1.95 V, −40 C |
+| power during the search, 1 MHz, data activity 0.1 | reported | 2.61 uW | typical |
+| power after DONE, clock still running at the gate | reported | 0.372 uW | typical |
+| leakage, clock stopped | reported | 0.85 nW | typical |
+
+The block has 186 cells on a core of 3716 um².
+
+The real-number model, the logic's self-checking bench and its reset test are not built yet, and one row of the project's own and two of its stretch rows are not met, so the verdict is SIGNOFF OPEN. Every open item is listed in `signoff/pending`. `doc/design_notes.md` keeps the failures met on the way and the crossing-corner table, and `doc/design_review.rst` the review findings with the run that covers each.
 
 ## Blocks
 
@@ -79,7 +92,7 @@ The core's schematics are drawn with wires and titled sections, and the layout f
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml` and, for the drawn core, `signoff/wacmul_core.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml` and, for the drawn core, `signoff/wacmul_core.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`, and for the calibration logic Yosys, OpenROAD and the OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 ## Commands
 
@@ -94,6 +107,10 @@ The tests (measurement and logic tests, then `signoff run` whole on the drawn co
 One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took about two minutes on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The layout and its picture:
 
     make layout layout_png
+
+The calibration logic through the OpenROAD flow, with its timing and power, into a folder of its own (about two minutes on two threads):
+
+    python3 flow/logic_flow.py build/flow
 
 The core variants under mismatch that the design notes quote (rotations of the squarers' roles and a sampled canceller, at typical on the schematic, about 15 minutes):
 
