@@ -217,8 +217,9 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - The core is a drawn hierarchy with wires and titled sections: ``wacmul_squarer`` (27 devices,
        used three times), ``wacmul_input`` (18 devices, used twice) and the core's own sheet with the
        bias copies, cascode biases and fold. Its generator is retired. A netgen comparison against the
-       last generated netlist matched device for device. The bias, OTA, DAC and comparator are still
-       generated.
+       last generated netlist matched device for device. The DAC and comparator are drawn the same
+       way, the DAC's unit arrays as vector instances, and each matched its last generated netlist
+       uniquely in netgen with no property errors. The bias and OTA are still generated.
      - The core's netlist as written by xschem is what every core bench simulates. The other
        schematics are listed as ``schematics``.
    * - R22
