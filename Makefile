@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/wacmul_core.toml
 LOGIC := rtl/wacmul_clock_gate.sv rtl/wacmul_cal.sv
 SHELL := /bin/bash
 
-.PHONY: all netlists schematics cosim layout layout_png test logic top experiments signoff check clean
+.PHONY: all netlists schematics cosim layout layout_png test logic top experiments records signoff check clean
 
 all: netlists cosim layout
 
@@ -66,6 +66,12 @@ top: all
 # core variants under mismatch at typical, outside CI; figures in doc/design_notes.md
 experiments: netlists
 	python3 experiments/core_variants.py | tee build/experiments.log
+
+# long records on the model at every corner, outside CI; figures in doc/model_records.md
+PLOT_PYTHON ?= /usr/bin/python3
+records: netlists layout
+	$(PLOT_PYTHON) benches/model_records.py --out build/records | tee build/records.log
+	cp build/records/residual_histogram.png build/records/pilot_loop.png doc/
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every miss is listed in signoff/pending
 signoff: all

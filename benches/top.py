@@ -12,6 +12,10 @@ QUIET_SETTLE = 5e-6
 RESET_SETTLE = 1e-6
 SWING_MARGIN = 0.3
 
+# the logic runs in d_cosim and draws nothing here. After DONE its clock stops at the gate, and the
+# flow's power report at typical (logic_flow logic_done_power_uw, 0.372 uW at 1.8 V) is added to idd_ua.
+LOGIC_AFTER_DONE = 0.207e-6
+
 COLUMNS = ["time", "v(out)", "v(xdut.vref)", "v(rst_n)", "v(clk)", "v(int_rst)", "v(clk_comp)",
            "v(done)", "v(zero)", "v(half)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)",
            "v(trim1)", "v(trim0)", "v(in1)", "v(in2)", "v(vin)", "v(phase)", "v(cap_probe)",
@@ -200,7 +204,9 @@ def measure(data):
 
     # supply current in normal operation
     after = (time >= quiet) & (time <= stop)
-    figures["idd_ua"] = -time_average(time, data["i(vdd_ip)"], after) * 1e6
+    analog = -time_average(time, data["i(vdd_ip)"], after)
+    figures["idd_analog_ua"] = analog * 1e6
+    figures["idd_ua"] = (analog + LOGIC_AFTER_DONE) * 1e6
 
     # source shunt currents, during calibration and after it
     during = (time >= release) & (time <= done)

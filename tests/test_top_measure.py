@@ -84,7 +84,8 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(figures["cal_cycles"], 315)
         self.assertEqual(figures["trim_code"], 45)
         self.assertEqual(figures["trial_code"], 32)
-        self.assertAlmostEqual(figures["idd_ua"], 8.0, places=3)
+        self.assertAlmostEqual(figures["idd_analog_ua"], 8.0, places=3)
+        self.assertAlmostEqual(figures["idd_ua"], 8.207, places=3)
         self.assertAlmostEqual(figures["shunt1_na"], 0.2, places=3)
         self.assertAlmostEqual(figures["shunt2_na"], -0.1, places=3)
 
