@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/wacmul_core.toml
 LOGIC := rtl/wacmul_clock_gate.sv rtl/wacmul_cal.sv
 SHELL := /bin/bash
 
-.PHONY: all netlists schematics cosim layout layout_png test logic top experiments records signoff check clean
+.PHONY: all netlists schematics cosim layout layout_png test logic top experiments records plots schematic_pngs signoff check clean
 
 all: netlists cosim layout
 
@@ -72,6 +72,24 @@ PLOT_PYTHON ?= /usr/bin/python3
 records: netlists layout
 	$(PLOT_PYTHON) benches/model_records.py --out build/records | tee build/records.log
 	cp build/records/residual_histogram.png build/records/pilot_loop.png doc/
+
+# the datasheet's curves from runs of the sign-off benches at typical and at the rows' corners, outside CI
+plots: all
+	signoff sim $(CONFIG) core_dc --corner typical --samples 0 --out build/plots/core_dc
+	signoff sim $(CONFIG) core_thd --corner typical --samples 0 --out build/plots/core_thd
+	signoff sim $(CONFIG) core_ac --corner typical,slow --samples 0 --out build/plots/core_ac
+	signoff sim $(CONFIG) ota_loop --corner slow --samples 0 --out build/plots/ota_loop
+	signoff sim $(CONFIG) top --corner typical --samples 0 --out build/plots/top
+	$(PLOT_PYTHON) benches/datasheet_plots.py
+
+# schematics drawn to PNG for the datasheet
+SCHEMATIC_PNGS := $(CELLS:%=doc/schematics/%.png) doc/schematics/wacmul_squarer.png doc/schematics/wacmul_input.png
+schematic_pngs: $(SCHEMATIC_PNGS)
+
+doc/schematics/%.png: xschem/%.sch
+	@mkdir -p build/svg doc/schematics $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -q -x --svg --plotfile build/svg/$*.svg $<
+	rsvg-convert --width 1400 --keep-aspect-ratio build/svg/$*.svg -o $@
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every miss is listed in signoff/pending
 signoff: all

@@ -41,6 +41,8 @@ Xdac vdd 0 b5 low low low low low low ib_dac sum wacmul_dac
 .control
 ac dec 40 1k 20meg
 let gain_db = db(i(Vmeas))
+set wr_singlescale
+wrdata core_ac.dat gain_db
 let low_db = gain_db[0]
 let corner_db = low_db - 3
 meas ac f3db when gain_db=corner_db fall=1

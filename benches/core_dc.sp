@@ -39,7 +39,9 @@ Xdac vdd 0 b5 low low low low low low ib_dac sum wacmul_dac
 .save i(Vmeas) v(in1) v(in2)
 
 .control
+set wr_singlescale
 dc Iin1 -100n 100n 25n Iin2 -100n 100n 25n
+wrdata core_dc.dat i(Vmeas)
 let iout = i(Vmeas)
 if length(iout) ne 81
   echo "core_dc: sweep stopped after $&length(iout) of 81 points"

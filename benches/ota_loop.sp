@@ -123,6 +123,8 @@ let phase_int = 180/pi*cph(loop_int)
 let phase_rst = 180/pi*cph(loop_rst)
 let phase_rst_sample = 180/pi*cph(loop_rst_sample)
 let phase_int_sample = 180/pi*cph(loop_int_sample)
+set wr_singlescale
+wrdata ota_loop.dat gain_int phase_int gain_rst_sample phase_rst_sample
 meas ac fc_int when gain_int=0
 meas ac ph_int find phase_int when gain_int=0
 meas ac fc_rst when gain_rst=0

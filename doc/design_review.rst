@@ -23,10 +23,9 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - high
      - Trim current (code - 32)·ILSB, keep rule "OUT above VREF", and a half-LSB cell switched into SUM
        at hand-over, which centres the residual on ±ILSB/2.
-     - ``top`` (offset row, every corner, five mismatch samples), the search test
-       ``tests/cal_search_tb.sv``, and ``dac_dc`` (``half_na``), which is run by hand because no row
-       reads it. The logic bench case that sweeps the offset across one LSB is
-       listed as ``logic_bench``.
+     - ``top`` (offset row, every corner, five mismatch samples), ``dac_dc`` (``dac_half`` row), and
+       ``logic_tb``, whose case that sweeps the offset across one LSB in tenths (at mid-scale and near
+       both ends) checks the residual within half an LSB on the model.
    * - R2
      - Source shunts returned to VSS carry 3 to 50 nA of DC only when ZERO is low, which adds 0.2 to
        0.6 nA of offset after calibration and puts up to 30% of full scale into a core bench's fit.
@@ -82,8 +81,8 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        top row would take CI to 30 to 60 minutes.
      - low
      - Planted circuit faults aim at the block benches, and the top bench's minutes follow a timed run.
-     - ``.ci/run`` prints its run time. One top run at typical takes 93 s on one thread. The planted
-       faults are listed as ``fault_circuit``, ``fault_model``, ``fault_layout`` and ``fault_logic``.
+     - ``.ci/run`` prints its run time. One top run at typical takes 93 s on one thread. The four
+       planted faults rerun ``bias_restart``, ``core_dc`` (linearity), ``logic_tb`` and LVS of the core.
    * - R9
      - The offset before trim comes from threshold mismatch, δT = IB·ΔV/(4·n·UT) = ΔV·ln(K)/(4·R),
        which does not change with temperature. A PTAT trim current set at 0 C grows by 343/273 at
@@ -102,8 +101,8 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        gain misses it, and the other core rows would run at the wrong loop currents.
      - high
      - ``core_dc``, ``core_thd`` and ``core_ac`` take IB from the transistor-level ``wacmul_bias`` at the
-       same corner, resistor corner included. The model's core sweep must do the same.
-     - ``core_dc`` (gain row, every corner). The model is listed as ``model``.
+       same corner, resistor corner included. The model's core sweep in ``model_dc`` does the same.
+     - ``core_dc`` (gain row, every corner) and ``model_dc`` (``model_agreement`` row, every corner).
    * - R11
      - Eight mismatch samples of ``dac_dc`` at typical gave a worst DNL of 0.32 to 0.92 LSB (0.18
        without mismatch), worst at the step from 31 to 32, where small offsets end the search. At fast a
@@ -203,13 +202,18 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - An unknown comparator output becomes an unknown trim bit, and the unused phase values hang the
        search until reset.
      - medium
-     - Not fixed yet. It comes with the logic's self-checking bench.
-     - Listed as ``logic_bench`` and ``logic_reset``.
+     - The three unused phase codes return to the start. An unknown comparator output is read as a
+       dropped bit and sets COMP_INVALID, which holds until reset.
+     - ``logic_tb`` (every unused code forced mid-search, an unknown comparator output at bit 3, a reset
+       during the search, all compared with ``===``), ``logic_reset`` (unknown outputs in and after
+       reset, with the comparator unknown), and the planted fault that inverts the keep rule.
    * - R20
      - The logic runs in d_cosim and draws nothing, so the supply row leaves out its clocked flops.
      - low
-     - Not fixed yet. The flow's power report is to be added to the supply figure.
-     - Listed as ``logic_flow``.
+     - A latch clock gate stops the search clock once DONE is high. The flow's power report at typical
+       gives 0.37 uW after DONE (the clock root before the gate still toggles), which ``top`` adds to
+       ``idd_ua`` as 0.207 uA.
+     - ``logic_flow`` (power at 1 MHz during the search and after DONE) and the supply row.
    * - R21
      - Every leaf schematic was a grid of devices joined only by net labels, and the three squarers
        were flat on one sheet.
@@ -248,10 +252,10 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - medium
      - The logic's SAMPLE is high while INT_RST is high and falls on the falling clock edge half a cycle
        after it, so three reset cycles and 315 cycles stay and 47.5 us run from sample to strobe.
-     - ``tests/cal_search_tb.sv`` checks the sample's timing on every bit, ``top`` (cal_cycles row),
-       ``comp_offset``, and the project's row ``ota_settle`` (at most 2.5 us from a saturated output to
-       1 mV of the reset level, every corner). The falling-edge flop's slack waits for the flow, listed
-       as ``logic_flow``.
+     - ``logic_tb`` checks the sample's timing on every bit, ``top`` (cal_cycles row), ``comp_offset``,
+       the project's row ``ota_settle`` (at most 2.5 us from a saturated output to 1 mV of the reset
+       level, every corner), and ``logic_flow``, which times the falling-edge flop at the slow and fast
+       corners.
    * - R25
      - The return ratio of each squarer's bias feedback is one at DC and only falls, so a phase margin
        is undefined for it. The first circuit's 3.5 dB is a shelf, with the bias loop's pole near a
