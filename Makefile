@@ -80,6 +80,7 @@ plots: all
 	signoff sim $(CONFIG) core_ac --corner typical,slow --samples 0 --out build/plots/core_ac
 	signoff sim $(CONFIG) ota_loop --corner slow --samples 0 --out build/plots/ota_loop
 	signoff sim $(CONFIG) top --corner typical --samples 0 --out build/plots/top
+	signoff sim $(CONFIG) core_noise --corner typical,slow,fast --samples 0 --out build/plots/core_noise
 	$(PLOT_PYTHON) benches/datasheet_plots.py
 
 # schematics drawn to PNG for the datasheet
