@@ -240,3 +240,13 @@ The core-alone figures were taken with the bias-loop mirrors at 0.5/7 and the ot
 **A renamed copy renamed the nets.** The second half of each canceller row was first made by text substitution on the names of the first half, which also turned IN1's input node into IN2's, and LVS found MPI and MPD with the wrong widths. Both halves are now listed explicitly.
 
 **Short gates under the metal1 minimum area.** The bottom gate contact of each L = 0.15 device (0.29 by 0.23 um) is below the 0.083 um² minimum area in both decks. A first enlargement to 0.36 by 0.23 um (0.0828 um²) still failed, so the pads are now 0.40 by 0.26 um. A spine with a single via was likewise under the 0.24 um² metal3 minimum, and every spine now runs 0.4 um past its last via.
+
+## Calibration logic, model and flow
+
+**An unknown comparator output reached the trim register.** The first logic wrote `comp ? trim : ...`, so an unknown comparator output left an unknown trim bit, and the three unused phase codes fell into an empty default. The comparator is now read as a kept bit only when it is exactly 1, an unknown sets COMP_INVALID until reset, and every unused phase code restarts the search. `logic_tb` forces each unused code in the middle of a search and an unknown comparator output at bit 3. The phase is a plain 3-bit register with named codes, because Icarus has no `$cast` to force an enumerated state from the testbench.
+
+**The model's trim current came out as not-a-number.** The trim DAC model returns NaN for an unknown code, and Icarus 12's `$isunknown` on a concatenation of known bits returned 1, so the integrator model integrated NaN for the whole search and every bit was dropped. The model now tests the reduction XOR of the code for x.
+
+**The clock after DONE.** A latch clock gate stops the search clock when DONE rises. Synthesis turns its AND into a NAND and an inverter, and the clock-tree step puts a copy of the inverter at each flop and four delay buffers on the latch's branch, so the clock root ahead of the gate still toggles after DONE. The flow's power report at typical gives 2.61 uW during the search and 0.37 uW after DONE (`python3 flow/logic_flow.py`), and `top` adds 0.207 uA to the supply figure for the second. OpenROAD's `report_power` crashed after `set_case_analysis` on the latch output and after `delete_clock`, so the case after DONE disables timing through the gate instead.
+
+**A fold ratio slip that passed.** A first version of the planted model fault drew one of the fold's two output devices 19 um long in place of 20 um. The fold then copies the sum of squarers 1 and 2 2.6% high, which moved the offset to -10.4 nA and the linearity at typical only to 2.64 %FS, inside the 3 %FS row. The planted fault draws it 18 um long, about 5% high, which reads 5.52 %FS and -21.7 nA at typical (`signoff sim signoff/wacmul.toml core_dc --corner typical` on the patched copy). The model's fit follows such a slip, so `model_agreement` does not catch it, while its offset and square terms move with it.
