@@ -46,15 +46,15 @@ def runs_of(out, bench, corner):
     return os.path.join(base, corner), [os.path.join(base, name) for name in samples]
 
 
-def read_offsets(out, bench, figure):
-    """Sample values of one figure from a run's values.csv, by corner."""
+def read_samples(out, row_name):
+    """Sample values of one row from a run's values.csv, by corner."""
     values = {corner: [] for corner in CORNERS}
     with open(os.path.join(out, "spec", "values.csv")) as handle:
         for row in csv.reader(handle):
-            if len(row) < 3 or row[0] != bench:
+            if len(row) < 3 or row[0] != row_name:
                 continue
             match = re.match(r"(\w+) sample \d+$", row[1])
-            if match and match.group(1) in values and figure in row:
+            if match and match.group(1) in values:
                 values[match.group(1)].append(float(row[2]))
     return values
 
@@ -80,8 +80,9 @@ def pilot_record(corner, nominal, folder):
     overrides.append(f'-Pmodel_pilot_tb.DAC_ERROR_FILE="{os.path.join(nominal, "dac_errors.txt")}"')
     output = run_icarus(f"pilot_{corner}", overrides, RTL + ["benches/model_pilot_tb.sv"], folder)
     done = re.search(r"done_us (\S+) code (\d+) residual_na (\S+)", output)
-    trace = np.array([[float(v) for v in re.findall(r"[-\d.e]+", line)[:4]]
-                      for line in output.splitlines() if line.startswith("t_us")])
+    # t_us, bias_error_ua, pilot_na, out_v
+    trace = np.array([[float(value) for value in line.split()[1::2]]
+                      for line in output.splitlines() if line.startswith("t_us ")])
     if done is None or len(trace) == 0:
         raise RuntimeError(f"pilot record at {corner} printed no result")
     residual = float(done.group(3))
@@ -121,7 +122,9 @@ def calibration_record(corner, samples, read_offsets, seeds, folder):
     return {"corner": corner, "offset_mean_na": mean, "offset_sigma_na": sigma, "read_sigma_na": read_sigma,
             "samples": len(samples), "seeds": seeds, "offset": offset, "residual": residual,
             "worst_na": float(np.max(np.abs(residual))), "yield": float(np.mean(np.abs(residual) <= LIMIT_NA)),
-            "cycles": int(np.max(cycles)), "ilsb_na": nominal["ILSB_NA"]}
+            "cycles": int(np.max(cycles)), "ilsb_na": nominal["ILSB_NA"],
+            "largest_offset_na": float(np.max(np.abs(offset))),
+            "beyond_range": int(np.sum(np.abs(offset) > 31.5 * nominal["ILSB_NA"]))}
 
 
 def plots(pilots, calibrations, folder):
@@ -168,7 +171,7 @@ def main():
     if not arguments.reuse:
         signoff_sim("model_dc", arguments.samples, arguments.jobs, fit)
         signoff_sim("comp_offset", arguments.samples, arguments.jobs, read)
-    read_values = read_offsets(read, "comp_offset", "offset_na")
+    read_values = read_samples(read, "comp_offset")
 
     pilots, calibrations = [], []
     for corner in CORNERS:
@@ -185,12 +188,12 @@ def main():
               f"{record['settled_pilot_na']:.3f} | {record['predicted_pilot_na']:.3f} | {record['settle_us']:.0f} |")
     print()
     print("| corner | transistor samples | offset mean (nA) | offset sigma (nA) | read sigma (nA) | ILSB (nA) | "
-          "seeds | worst residual (nA) | yield at 1.5 nA | cycles |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+          "seeds | largest offset drawn (nA) | beyond the trim range | worst residual (nA) | yield at 1.5 nA | cycles |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for record in calibrations:
         print(f"| {record['corner']} | {record['samples']} | {record['offset_mean_na']:.2f} | "
               f"{record['offset_sigma_na']:.2f} | {record['read_sigma_na']:.3f} | {record['ilsb_na']:.3f} | "
-              f"{record['seeds']} | {record['worst_na']:.3f} | {100 * record['yield']:.1f} % | {record['cycles']} |")
+              f"{record['seeds']} | {record['largest_offset_na']:.1f} | {record['beyond_range']} | {record['worst_na']:.3f} | {100 * record['yield']:.1f} % | {record['cycles']} |")
     plots(pilots, calibrations, out)
 
 
