@@ -9,16 +9,11 @@ CORE_CONFIG := signoff/wacmul_core.toml
 LOGIC := rtl/wacmul_clock_gate.sv rtl/wacmul_cal.sv
 SHELL := /bin/bash
 
-.PHONY: all netlists schematics cosim layout layout_png test logic top experiments records plots schematic_pngs signoff check clean
+.PHONY: all netlists cosim layout layout_png test logic top experiments records plots schematic_pngs signoff check clean
 
 all: netlists cosim layout
 
-schematics: $(CELLS:%=xschem/%.sch)
-
 netlists: $(NETLISTS)
-
-xschem/%.sch xschem/%.sym: xschem/%.py xschem/schgen.py
-	python3 xschem/$*.py
 
 # the core's drawn subcells
 build/xschem/wacmul_core.spice: xschem/wacmul_squarer.sch xschem/wacmul_squarer.sym \
