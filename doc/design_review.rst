@@ -222,10 +222,11 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        used three times), ``wacmul_input`` (18 devices, used twice) and the core's own sheet with the
        bias copies, cascode biases and fold. Its generator is retired. A netgen comparison against the
        last generated netlist matched device for device. The DAC and comparator are drawn the same
-       way, the DAC's unit arrays as vector instances, and each matched its last generated netlist
-       uniquely in netgen with no property errors. The bias and OTA are still generated.
-     - The core's netlist as written by xschem is what every core bench simulates. The other
-       schematics are listed as ``schematics``.
+       way, the DAC's unit arrays as vector instances, and so are the bias block and the OTA. Each
+       matched its last generated netlist uniquely in netgen with no property errors, and the
+       schematic writer is retired.
+     - Every bench simulates the netlists that xschem writes from the drawn schematics, and the core's
+       netlist matches its layout in LVS. ``make schematic_pngs`` draws each schematic for the datasheet.
    * - R22
      - After the HALF step the worst residual is (0.5 + DNL)·ILSB. With DNL = 0.5 LSB and ILSB =
        1.2 nA that is 1.2 nA before the read path and the shunt, which puts the offset row at its limit.
