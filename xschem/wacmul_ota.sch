@@ -9,7 +9,7 @@ T {unit devices are repeated instead of using nf, because the kit bins on total 
 T {mis-scales a split finger (pfet W=6 L=1 nf=6 fails its parameter check)} 0 -335 0 0 0.15 0.15 {}
 T {mirror load} 540 -220 0 0 0.35 0.35 {}
 T {second stage} 1300 -220 0 0 0.35 0.35 {}
-T {compensation} 2020 -220 0 0 0.35 0.35 {}
+T {compensation} 2300 -220 0 0 0.35 0.35 {}
 T {clamp} 0 1040 0 0 0.35 0.35 {}
 T {replicas of mdrive sense the output stage leaving saturation, which happens only beyond the used swing,} 0 1075 0 0 0.15 0.15 {}
 T {and the clamp then carries a multiple of their shortfall or excess so that the loop stays closed} 0 1090 0 0 0.15 0.15 {}
@@ -26,11 +26,11 @@ T {lvt for headroom at slow, 3.9 mV sigma} 990 320 0 0 0.15 0.15 {}
 T {300 nA diode, long for matching} 540 80 0 0 0.15 0.15 {}
 T {matches the diode} 930 28 0 0 0.15 0.15 {}
 T {wire estimate} 1215 198 0 0 0.15 0.15 {}
-T {four load units, 1.2 uA} 1430 150 0 0 0.15 0.15 {}
-T {6 x ib, second stage sink} 1430 430 0 0 0.15 0.15 {}
-T {wire estimate} 3075 278 0 0 0.15 0.15 {}
-T {62 kOhm, above 1/gm of mdrive, lhp zero} 2180 -30 0 0 0.15 0.15 {}
-T {0.4 pF, 1.5 V/us on the tail current} 2180 100 0 0 0.15 0.15 {}
+T {six load units, 1.8 uA} 1430 150 0 0 0.15 0.15 {}
+T {9 x ib, slews the 2.5 pf on out and the hold at 0.7 v/us} 1430 430 0 0 0.15 0.15 {}
+T {wire estimate} 3915 278 0 0 0.15 0.15 {}
+T {62 kOhm, above 1/gm of mdrive, lhp zero} 2460 -30 0 0 0.15 0.15 {}
+T {0.4 pF, 1.5 V/us on the tail current} 2460 100 0 0 0.15 0.15 {}
 T {pmos diode of the reference} 90 1328 0 0 0.15 0.15 {}
 T {37 nA reference} 90 1900 0 0 0.15 0.15 {}
 T {0.7 of the replica, so excess_low stays at ground} 270 1490 0 0 0.15 0.15 {}
@@ -69,6 +69,12 @@ N 2360 580 2500 580 {lab=IB}
 N 2500 580 2640 580 {lab=IB}
 N 2640 580 2780 580 {lab=IB}
 N 2780 580 2920 580 {lab=IB}
+N 2920 580 3060 580 {lab=IB}
+N 3060 580 3200 580 {lab=IB}
+N 3200 580 3340 580 {lab=IB}
+N 3340 580 3480 580 {lab=IB}
+N 3480 580 3620 580 {lab=IB}
+N 3620 580 3760 580 {lab=IB}
 N -40 1880 40 1880 {lab=IB}
 N 40 1880 620 1880 {lab=IB}
 N 120 470 120 420 {lab=IB}
@@ -137,7 +143,9 @@ N 1300 -80 1350 -80 {lab=first}
 N 1350 -80 1490 -80 {lab=first}
 N 1490 -80 1630 -80 {lab=first}
 N 1630 -80 1770 -80 {lab=first}
-N 1770 -80 2060 -80 {lab=first}
+N 1770 -80 1910 -80 {lab=first}
+N 1910 -80 2050 -80 {lab=first}
+N 2050 -80 2340 -80 {lab=first}
 N 0 1220 400 1220 {lab=first}
 N 400 1220 690 1220 {lab=first}
 N 1420 0 1420 -30 {lab=VDD}
@@ -215,16 +223,23 @@ N 1840 200 1980 200 {lab=OUT}
 N 1980 200 2060 200 {lab=OUT}
 N 2060 200 2120 200 {lab=OUT}
 N 2120 200 2260 200 {lab=OUT}
-N 2260 200 2400 200 {lab=OUT}
+N 2260 200 2340 200 {lab=OUT}
+N 2340 200 2400 200 {lab=OUT}
 N 2400 200 2540 200 {lab=OUT}
 N 2540 200 2680 200 {lab=OUT}
 N 2680 200 2820 200 {lab=OUT}
 N 2820 200 2960 200 {lab=OUT}
-N 2960 200 3060 200 {lab=OUT}
-N 3060 200 3160 200 {lab=OUT}
-N 2060 -80 2060 -50 {lab=first}
-N 2060 10 2060 70 {lab=zero}
-N 2060 130 2060 200 {lab=OUT}
+N 2960 200 3100 200 {lab=OUT}
+N 3100 200 3240 200 {lab=OUT}
+N 3240 200 3380 200 {lab=OUT}
+N 3380 200 3520 200 {lab=OUT}
+N 3520 200 3660 200 {lab=OUT}
+N 3660 200 3800 200 {lab=OUT}
+N 3800 200 3900 200 {lab=OUT}
+N 3900 200 4000 200 {lab=OUT}
+N 2340 -80 2340 -50 {lab=first}
+N 2340 10 2340 70 {lab=zero}
+N 2340 130 2340 200 {lab=OUT}
 N 80 1300 80 1270 {lab=VDD}
 N 80 1270 80 1250 {lab=VDD}
 N 40 1300 40 1360 {lab=clamp_bias}
@@ -391,6 +406,40 @@ N 2240 1720 2420 1720 {lab=OUT}
 N 2420 1720 2600 1720 {lab=OUT}
 N 2600 1720 2780 1720 {lab=OUT}
 N 2780 1720 2880 1720 {lab=OUT}
+N 1940 0 1910 0 {lab=first}
+N 1910 0 1910 -80 {lab=first}
+N 1980 0 1980 -30 {lab=VDD}
+N 1980 -30 1980 -50 {lab=VDD}
+N 1980 30 1980 200 {lab=OUT}
+N 2080 0 2050 0 {lab=first}
+N 2050 0 2050 -80 {lab=first}
+N 2120 0 2120 -30 {lab=VDD}
+N 2120 -30 2120 -50 {lab=VDD}
+N 2120 30 2120 200 {lab=OUT}
+N 3100 470 3100 200 {lab=OUT}
+N 3060 500 3060 580 {lab=IB}
+N 3100 500 3100 530 {lab=VSS}
+N 3100 530 3100 550 {lab=VSS}
+N 3240 470 3240 200 {lab=OUT}
+N 3200 500 3200 580 {lab=IB}
+N 3240 500 3240 530 {lab=VSS}
+N 3240 530 3240 550 {lab=VSS}
+N 3380 470 3380 200 {lab=OUT}
+N 3340 500 3340 580 {lab=IB}
+N 3380 500 3380 530 {lab=VSS}
+N 3380 530 3380 550 {lab=VSS}
+N 3520 470 3520 200 {lab=OUT}
+N 3480 500 3480 580 {lab=IB}
+N 3520 500 3520 530 {lab=VSS}
+N 3520 530 3520 550 {lab=VSS}
+N 3660 470 3660 200 {lab=OUT}
+N 3620 500 3620 580 {lab=IB}
+N 3660 500 3660 530 {lab=VSS}
+N 3660 530 3660 550 {lab=VSS}
+N 3800 470 3800 200 {lab=OUT}
+N 3760 500 3760 580 {lab=IB}
+N 3800 500 3800 530 {lab=VSS}
+N 3800 530 3800 550 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MB0 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 500 0 0 {name=MB1 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 500 0 0 {name=MTAIL0 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -411,6 +460,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 2520 500 0 0 {name=MSINK8 W=1 L=2 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8.sym} 2660 500 0 0 {name=MSINK9 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 500 0 0 {name=MSINK10 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 500 0 0 {name=MSINK11 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 500 0 0 {name=MSINK12 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 500 0 0 {name=MSINK13 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 500 0 0 {name=MSINK14 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 500 0 0 {name=MSINK15 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 500 0 0 {name=MSINK16 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 500 0 0 {name=MSINK17 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 300 0 0 {name=MINN W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 300 0 1 {name=MINP W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 1 {name=MLOADA W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -419,8 +474,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MDRIVE0 W=2 L=1 nf=1 mult=1 ad=0
 C {sky130_fd_pr/pfet_01v8.sym} 1540 0 0 0 {name=MDRIVE1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MDRIVE2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MDRIVE3 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2060 -20 0 0 {name=RZ W=0.35 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 100 0 0 {name=CC model=cap_mim_m3_1 W=13.99 L=13.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MDRIVE4 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MDRIVE5 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2340 -20 0 0 {name=RZ W=0.35 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 100 0 0 {name=CC model=cap_mim_m3_1 W=13.99 L=13.99 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 60 1800 0 0 {name=MCB0 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1300 0 0 {name=MCB1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MREPLOW W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -445,14 +502,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MCLAMPHIGH0 W=0.5 L=1 nf=1 mu
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1300 0 0 {name=MCLAMPHIGH1 W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 1300 0 0 {name=MCLAMPHIGH2 W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 1300 0 0 {name=MCLAMPHIGH3 W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {capa.sym} 3060 230 0 0 {name=CW1 value=3f m=1}
+C {capa.sym} 3900 230 0 0 {name=CW1 value=3f m=1}
 C {capa.sym} 1200 150 0 0 {name=CW2 value=2f m=1}
 C {iopin.sym} -200 -260 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -230 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -200 0 0 {name=p3 lab=INP}
 C {ipin.sym} -40 420 0 0 {name=p4 lab=IB}
 C {ipin.sym} 540 300 0 0 {name=p5 lab=INN}
-C {opin.sym} 3160 200 0 0 {name=p6 lab=OUT}
+C {opin.sym} 4000 200 0 0 {name=p6 lab=OUT}
 C {lab_pin.sym} -40 1880 0 0 {name=l63 lab=IB}
 C {lab_pin.sym} 120 550 2 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 260 550 2 0 {name=l2 lab=VSS}
@@ -486,8 +543,8 @@ C {lab_pin.sym} 2540 550 2 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 2680 550 2 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 2820 550 2 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2960 550 2 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 3060 260 2 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 2040 -20 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 3900 260 2 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 2320 -20 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 80 1250 2 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 80 1850 2 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 260 1250 2 0 {name=l37 lab=VDD}
@@ -516,3 +573,11 @@ C {lab_pin.sym} 2250 1640 2 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 2430 1640 2 0 {name=l60 lab=VSS}
 C {lab_pin.sym} 2610 1640 2 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 2790 1640 2 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1980 -50 2 0 {name=l1000 lab=VDD}
+C {lab_pin.sym} 2120 -50 2 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} 3100 550 2 0 {name=l1002 lab=VSS}
+C {lab_pin.sym} 3240 550 2 0 {name=l1003 lab=VSS}
+C {lab_pin.sym} 3380 550 2 0 {name=l1004 lab=VSS}
+C {lab_pin.sym} 3520 550 2 0 {name=l1005 lab=VSS}
+C {lab_pin.sym} 3660 550 2 0 {name=l1006 lab=VSS}
+C {lab_pin.sym} 3800 550 2 0 {name=l1007 lab=VSS}

@@ -177,7 +177,7 @@ Each block's shortest bench was run once, without mismatch, at the crossings of 
 
 **The bias oscillated at ff with high resistors.** The first run at fast_high_rc settled only after 99.7 us in `bias_start`, did not restart in `bias_restart`, and left `ota_loop` without a saturated output. The start-up node x swung between 0.65 and 1.95 V with a period near 60 us. The restart node stop is raised by a copy of the divider current and held down by M24 from ng, and at ff with high resistors IB is only 215 nA while the divider at 1.98 V carries its most, so the short 2/0.5 M24 could no longer hold stop down. M24 at 8/0.5 held it, but its drain capacitance slowed the restart of a stopped loop to 75 us at slow_low_rc. M24 is now an lvt device of 2/0.5. The figures above for the bias, the OTA and the overdrive bench are from that circuit.
 
-**Open: integrator settling at fast_high_rc.** The settling from the rail to 1 mV of the reset level takes 2.62 us against the 2.5 us row. IB is lower there than at the fast corner and the hold and matching R-C on OUT are at their largest. It is listed as `crossing_ota_settle`.
+**Integrator settling at fast_high_rc.** The settling from the upper rail to 1 mV of the reset level took 2.62 us against the 2.5 us row. The fall was set by the second stage's 1.2 uA sink discharging about 2.5 pF on OUT (the hold and matching capacitors behind their resistors, and the summing node through the closed reset switch) at 0.45 V/us, and IB is lower there than at the fast corner. The second stage is now half as large again, 18 sink units and 6 load units, so each unit and the clamp's replicas keep their currents. The OTA draws about 0.6 uA more. The settling at the five crossings is now 1.05 (fast_cold), 1.51 (fast_high_rc), 0.88 (fast_low_hot), 1.57 (slow_hot) and 0.99 us (slow_low_rc), with phase margins of 70.9 to 81.9 degrees (`signoff sim` of `ota_loop` on a scratch copy of the configuration with the crossing corners). At the three corners the settling is 0.89 to 1.64 us and the phase margin 75.8 to 78.0 degrees, and the overdrive recovery and clamp leakage are unchanged at 2.89 us and 0.86 pA at worst. The table above is from the smaller second stage.
 
 The extracted core was not rerun at the crossings in `core_dc` and `core_thd`. No whole-circuit run was made at the crossings.
 
