@@ -250,3 +250,5 @@ The core-alone figures were taken with the bias-loop mirrors at 0.5/7 and the ot
 **The clock after DONE.** A latch clock gate stops the search clock when DONE rises. Synthesis turns its AND into a NAND and an inverter, and the clock-tree step puts a copy of the inverter at each flop and four delay buffers on the latch's branch, so the clock root ahead of the gate still toggles after DONE. The flow's power report at typical gives 2.61 uW during the search and 0.37 uW after DONE (`python3 flow/logic_flow.py`), and `top` adds 0.207 uA to the supply figure for the second. OpenROAD's `report_power` crashed after `set_case_analysis` on the latch output and after `delete_clock`, so the case after DONE disables timing through the gate instead.
 
 **A fold ratio slip that passed.** A first version of the planted model fault drew one of the fold's two output devices 19 um long in place of 20 um. The fold then copies the sum of squarers 1 and 2 2.6% high, which moved the offset to -10.4 nA and the linearity at typical only to 2.64 %FS, inside the 3 %FS row. The planted fault draws it 18 um long, about 5% high, which reads 5.52 %FS and -21.7 nA at typical (`signoff sim signoff/wacmul.toml core_dc --corner typical` on the patched copy). The model's fit follows such a slip, so `model_agreement` does not catch it, while its offset and square terms move with it.
+
+**The offset before trim is twice its budget.** Over ten mismatch samples at each corner the core's offset at zero input has a sigma of 10.6 to 13.1 nA (`model_dc` in `make records`), against the 6.5 nA that the plan budgeted, so the ±31.5 LSB trim range spans only 2.6 to 2.7 sigma. The model's calibration over 200 seeds at each corner ends every seed within 0.89 nA, but a normal tail with these figures puts about 0.8% of parts beyond the range. The offset row holds at every corner with its five samples. Halving the sigma needs the loop devices and the T copies matched about twice as well, or a seventh trim bit.
