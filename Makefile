@@ -85,7 +85,7 @@ schematic_pngs: $(SCHEMATIC_PNGS)
 doc/schematics/%.png: xschem/%.sch
 	@mkdir -p build/svg doc/schematics $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -q -x --svg --plotfile build/svg/$*.svg $<
-	rsvg-convert --width 1400 --keep-aspect-ratio build/svg/$*.svg -o $@
+	rsvg-convert --width 1000 --keep-aspect-ratio build/svg/$*.svg -o $@
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every miss is listed in signoff/pending
 signoff: all

@@ -65,7 +65,7 @@ def thd_spectrum():
 
 def core_bode():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner, label in (("typical", "typical"), ("slow_temp70", "slow at 70 C")):
+    for corner, label in (("typical", "typical"), ("slow_temp_70", "slow at 70 C")):
         data = numpy.loadtxt(run_file("core_ac", corner, "core_ac.dat"))
         axis.semilogx(data[:, 0], data[:, 1] - data[0, 1], label=label)
     axis.axhline(-3, color="k", linestyle=":")
