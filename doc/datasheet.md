@@ -1,0 +1,184 @@
+# wacmul datasheet
+
+wacmul is a four-quadrant current-mode multiplier in SKY130 that calibrates its own output offset at power-up. It is the synchronous pilot-tone detector of a laser driver's bias loop: it multiplies the pilot band of the monitor photodiode's current (IN1) by a pilot reference current (IN2) and integrates the product on a 1 pF capacitor. The product is k·I1·I2 with k = 1/(2·IB) and IB = 200 nA, so ±100 nA on both inputs gives a full-scale product of 25 nA. A 6-bit successive-approximation search of a trim current leaves at most 0.44 nA of offset over every corner and mismatch sample simulated. The whole IP draws 8.5 uA at typical.
+
+The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inversion, with Iout = g(I1 + I2) − g(I1) − g(I2). Each loop feeds its own bias back from its loop sum (Ib = IB − T/2), which makes the square exact for exponential devices. Around it sit a beta-multiplier bias on res_high_po, a two-stage Miller OTA integrator with a clamp and a held reset level, a 6-bit offset-binary trim DAC, a StrongARM comparator and the calibration logic.
+
+## Sources of the figures
+
+Every figure names its view and its run. "Extracted core" means the core from its Magic layout with capacitance extracted, and the bias block, OTA, trim DAC and comparator as xschem schematics with junction areas and estimated wire loads. "Schematic" means all blocks as schematics. "Model" means the real-number SystemVerilog model (`doc/model_records.md`).
+
+Unless a row says otherwise, the figures come from the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-24 and, for the core alone, `signoff run signoff/wacmul_core.toml` of the same day. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors). Rows with mismatch take five fixed-seed samples at each corner. Min and max are over the three corners, and over the mismatch samples where the row has them. Typ is the typical corner without mismatch.
+
+## Pins
+
+The top level `wacmul` (`spice/wacmul.spice`) and the calibration logic `wacmul_cal` (`rtl/wacmul_cal.sv`) are placed side by side. Every digital input of `wacmul` enters through a sky130_fd_sc_hd__buf_2, and COMP leaves through one.
+
+| pin | block | direction | level |
+|---|---|---|---|
+| VDD, VSS | wacmul | supply | 1.62 to 1.98 V |
+| IN1 | wacmul | current input | ±100 nA at the input level VIN |
+| IN2 | wacmul | current input | ±100 nA at VIN |
+| OUT | wacmul | analog output | integrator output, reset to VREF (0.81 V slow, 0.90 V typical, 1.00 V fast), 0.3 V to VDD − 0.3 V |
+| ZERO | wacmul | digital input | high: both inputs steered into dummies at VIN |
+| INT_RST | wacmul | digital input | high: integrator reset |
+| SAMPLE | wacmul | digital input | high: hold capacitor follows OUT |
+| CLK_COMP | wacmul | digital input | rising edge strobes the comparator |
+| HALF | wacmul | digital input | high: adds half an LSB of trim |
+| TRIM5 to TRIM0 | wacmul | digital input | trim code, offset binary |
+| COMP | wacmul | digital output | high: OUT above the held reset level at the last strobe |
+| clk | wacmul_cal | input | 1 MHz |
+| rst_n | wacmul_cal | input | low: reset, held by the system until the bias has settled |
+| comp | wacmul_cal | input | from COMP |
+| trim[5:0], zero, half, int_rst, sample, comp_clk | wacmul_cal | outputs | to the pins of the same names |
+| done | wacmul_cal | output | high once the search has ended |
+| comp_invalid | wacmul_cal | output | high until reset if the comparator was read as unknown |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| each input | ±100 nA |
+| clock | 1 MHz, 5 ns edges |
+| input source | photodiode of 100 MOhm and 1 pF on IN1, reference of 100 MOhm and 0.2 pF on IN2, returned to VIN |
+
+The inputs sit at VIN, which is 0.531 V at typical, 0.559 V at slow and 0.496 V at fast, within ±1.5 mV under mismatch. Over ±100 nA on both inputs VIN moves by at most 31.2 mV at typical and 41.2 mV at slow (`core_dc`, extracted core, mismatch samples included). The source's return must sit at VIN, because its shunt resistance otherwise carries a current that calibration cannot tell from the signal. The bench returns the sources to 0.53 V at every corner, and its shunt currents are 0.01 nA at typical, 0.29 nA at slow and −0.34 nA at fast (`top`). They are the same during calibration and in operation, so calibration removes them.
+
+## Performance
+
+| row | limit | min | typ | max | view | run |
+|---|---|---|---|---|---|---|
+| linearity error from the best-fit k·I1·I2 | ≤ 3 %FS | 0.70 | 1.07 | 1.75 | extracted core | core_dc |
+| linearity error, core alone with IB from a bench source | ≤ 3 %FS | 0.98 | 1.06 | 1.75 | extracted core | core_alone |
+| gain k, times 400 nA | 0.65 to 1.35 | 0.767 | 1.000 | 1.243 | extracted core | core_dc |
+| THD, 100 nA at 20 kHz on IN1, 100 nA on IN2 | ≤ 3 % (1.5 % typical, stretch) | 0.69 | 0.83 | 1.11 | extracted core | core_thd |
+| bandwidth of the product at slow and 70 C | ≥ 200 kHz | | | 348 | extracted core | core_ac |
+| offset after calibration, magnitude | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.016 | 0.153 | 0.440 | extracted core | top |
+| offset before trim (reported) | | −10.3 | −0.35 | 1.50 | extracted core | top |
+| calibration | ≤ 320 cycles | 315 | 315 | 315 | extracted core | top |
+| pilot detection error, typical | ≤ 6 %FS | | 0.83 | | extracted core | top |
+| pilot detection error | ≤ 13 %FS | 0.83 | 0.83 | 6.17 | extracted core | top |
+| supply current in operation, logic included | ≤ 12 uA at typical | 6.95 | 8.47 | 10.94 | extracted core, logic from the flow | top, logic_flow |
+| integrator phase margin, worse of integrate and reset | ≥ 55° | 75.8 | 77.8 | 78.0 | schematic | ota_loop |
+| bias start-up to 2% | ≤ 50 us | 15.0 | 16.6 | 18.6 | schematic | bias_start |
+| model against the transistors on the DC product | ≤ 3 %FS | 0.041 | 0.079 | 0.094 | model and extracted core | model_dc |
+| logic bench failures, checks | 0 failures, ≥ 64 checks | | 0, 1790 | | RTL and model | logic_tb |
+| unknown outputs after reset | 0 | | 0 | | RTL | logic_reset |
+| detailed-route violations | 0 | | 0 | | routed logic | logic_flow |
+| setup slack, slow and fast, 5% derate | ≥ 0 ns | | 296.7 | | routed logic | logic_flow |
+| hold slack, slow and fast, 5% derate | ≥ 0 ns | | 0.215 | | routed logic | logic_flow |
+
+The gain follows IB, which is PTAT: IB is 163 nA at slow, 199 nA at typical and 257 nA at fast (`bias_start`). The offset after calibration includes the read path and the mismatch of every block. The pilot detection error compares the integrated product of 40 nA at 20 kHz on IN1 and 100 nA on IN2 over one pilot period in phase and one in anti-phase with the ideal 5 nA. Its worst value without mismatch is 6.17 %FS at slow, where the gain sits 24% above nominal, and over the mismatch samples it reaches 7.45 %FS. The supply current adds 0.207 uA for the logic after DONE, from the flow's power report at typical (0.372 uW at 1.8 V), to the analog current of the whole-circuit run (8.27 uA at typical).
+
+Rows of the project's own:
+
+| row | limit | min | typ | max | view | run |
+|---|---|---|---|---|---|---|
+| offset with the pilot reference on, under mismatch | ≤ 0.5 nA | 0.001 | 0.003 | 0.90, not met | extracted core | top |
+| offset after calibrating at 0 C and reading at 70 C, and the reverse | ≤ 1.5 nA | 0.065 | | 0.651 | extracted core and trim DAC at DC | cal_warmup |
+| read-path decision offset at SUM, under mismatch | ±0.3 nA | −0.085 | | 0.045 | schematic | comp_offset |
+| gain under mismatch | 0.65 to 1.35 | 0.718 | | 1.274 | extracted core | core_dc |
+| linearity under mismatch (stretch) | ≤ 3 %FS | 12.4 | | 37.0, not met | extracted core | core_dc |
+| THD under mismatch (stretch) | ≤ 3 % | 0.62 | | 4.41, not met | extracted core | core_thd |
+| rise of the product above its low-frequency gain | ≤ 1 dB | 0.20 | 0.25 | 0.25 | extracted core | core_ac |
+| bias-loop pole against the signal path's | ≥ 0.5 | 0.956 | 0.975 | 0.988 | extracted core | bias_loop |
+| trim DAC DNL, under mismatch | ≤ 0.3 LSB | 0.079 | | 0.180 | schematic | dac_dc |
+| HALF step, under mismatch | 0.45 to 0.55 LSB | 0.492 | | 0.518 | schematic | dac_dc |
+| bias restart after a dip to 0 V, to 1 V, or a stopped loop | ≤ 50 us | 8.9 | 11.3 | 35.2 | schematic | bias_restart |
+| integrator recovery after 40 us of overdrive | ≤ 5 us | 1.38 | 2.05 | 2.89 | schematic | integ_overdrive |
+| clamp leakage into SUM | ≤ 10 pA | 0.0003 | 0.008 | 0.86 | schematic | integ_overdrive |
+| integrator settling inside the reset | ≤ 2.5 us | 0.89 | 1.32 | 1.64 | schematic | ota_loop |
+
+The offset with the pilot reference on is the mean of the in-phase and anti-phase pilot windows less the quiet offset. It comes from the square of the reference, which reaches the output through squarers 2 and 3 with gains that differ under mismatch, so calibration at zero input does not see it. Four of the fifteen samples are above 0.5 nA. Three attempts are recorded in `doc/attempts/`, and the row stays open with its best figure of 0.90 nA. Linearity and THD under mismatch are stretch rows because terms linear in one input (feedthrough) and the second harmonic come from copy mismatch that calibration at zero input cannot remove (`doc/design_notes.md`).
+
+## Feedthrough and offset
+
+| figure | typical | slow | fast | run |
+|---|---|---|---|---|
+| feedthrough of IN1 at 100 nA, % of full scale, nominal | 0.23 | 0.38 | 0.18 | core_dc |
+| feedthrough of IN1, under mismatch | 4.6 to 12.6 | 5.5 to 13.7 | 4.0 to 11.1 | core_dc |
+| feedthrough of IN2, under mismatch | 1.6 to 17.1 | 1.8 to 18.1 | 1.4 to 15.3 | core_dc |
+| core offset at zero input, under mismatch (nA) | −12.7 to 14.3 | −10.3 to 14.1 | −15.2 to 14.4 | core_dc |
+| offset with the pilot reference on, under mismatch (nA) | −0.48 to 0.65 | −0.64 to 0.90 | −0.33 to 0.43 | top |
+
+Feedthrough is the part of the output linear in one input alone at full scale, in % of the 25 nA product, on the extracted core. A pilot band with no DC component integrates it away over whole pilot periods. The core's offset at zero input has a sigma of 10.6 to 13.1 nA over ten samples at each corner (`doc/model_records.md`), twice the plan's budget, which leaves the trim range 2.6 to 2.7 sigma wide.
+
+## Trim DAC
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| ILSB, under mismatch (nA) | 0.964 to 1.034 | 0.881 to 0.951 | 1.082 to 1.152 |
+| trim range at code 0 (nA) | −33.8 to −30.6 | −31.2 to −28.0 | −37.6 to −34.3 |
+| trim range at code 63 with HALF (nA) | 30.6 to 32.8 | 28.0 to 30.2 | 34.4 to 36.8 |
+
+ILSB follows 1/R of the bias block's temperature-flat reference, as the offset before trim does, so the range covers about the same number of sigmas at every corner. The narrowest range is −28.0 to +28.0 nA at slow (`dac_dc`, schematic, five samples at each corner). From 0 to 70 C the full-scale trim current drifts by −0.7 to −3.5%, against +19 to +21% for the core's IB.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from `.noise` on the core and trim DAC at code 32, with 100 nA on IN2 and the summing node held (`core_noise`, extracted core, run by `make plots`, 2026-12-24).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| current noise at SUM, 1 kHz (pA/√Hz) | 1.58 | 1.46 | 1.75 |
+| current noise at SUM, 20 kHz (pA/√Hz) | 1.03 | 0.95 | 1.16 |
+| rms from 100 Hz to 10.5 kHz (pA) | 132 | 121 | 146 |
+
+The band from 100 Hz to 10.5 kHz is the noise bandwidth, 1/(2T), of one 47.5 us calibration window, whose sampled reset level removes slower noise. The 0.13 nA rms it gives is a decision noise at each bit of about an eighth of an LSB, which spreads the offset after calibration only for offsets within a fraction of an LSB of a code boundary.
+
+## Calibration
+
+At power-up RST_N is held low by the system until the bias has settled. wacmul_cal then holds ZERO high, which steers both inputs into dummies at VIN, and searches the six trim bits from the MSB.
+
+| step | cycles | action |
+|---|---|---|
+| start | 3 | ZERO high, code 32 |
+| each bit | 3 + 48 + 1 | INT_RST high for three cycles with SAMPLE, SAMPLE falls half a cycle after INT_RST, 47.5 us of integration, strobe, and the bit is kept when OUT ends above the held reset level |
+| handover | | HALF high, ZERO low, DONE high, clock to the search stopped |
+
+The search takes 315 cycles. It ends on the largest code that still leaves a negative net current at SUM, and HALF then centres the residual on ±ILSB/2. An unknown comparator output drops the bit and sets COMP_INVALID, and an unused state of the sequencer restarts the search.
+
+![Calibration in the whole-circuit run at typical, extracted core](calibration_trace.png)
+
+Over 200 mismatch seeds at each corner the model ends every seed within 0.89 nA (`make records`). A normal tail with the measured sigma of the offset before trim puts about 0.8% of parts beyond the trim range.
+
+![Offset after calibration over 200 seeds at each corner, model](residual_histogram.png)
+
+## Curves
+
+![DC transfer family, extracted core, typical](dc_family.png)
+
+![THD spectrum, extracted core, typical](thd_spectrum.png)
+
+![Product response, extracted core](core_bode.png)
+
+The product's −3 dB frequency is 391 kHz at typical, 359 kHz at slow and 415 kHz at fast, and 348 kHz at slow and 70 C (`core_ac`).
+
+![Integrator loop gain, slow corner, schematic](integrator_loop.png)
+
+The integrator's loop crosses over at 2.0 MHz at slow, 2.6 MHz at typical and 3.5 MHz at fast (`ota_loop`). The OTA draws 2.1 to 3.5 uA.
+
+![Pilot on IN1 with a laser bias loop closed, model](pilot_loop.png)
+
+## Calibration logic
+
+The logic has 186 cells on sky130hd in a core of 3,716 um² after the stock OpenROAD flow (`logic_flow`). Its setup slack is 296.7 ns at the slow corner (ss, 100 C, 1.60 V) and its hold slack 0.215 ns at the fast corner (ff, −40 C, 1.95 V), each with a 5% derate. It draws 2.61 uW during the search at 1 MHz and 0.37 uW after DONE at typical.
+
+## Layout and schematics
+
+The core is 64,716 um² (`signoff run signoff/wacmul_core.toml`), with the twelve loop devices in common centroid. DRC is clean and LVS matches.
+
+![Core layout](wacmul_core_layout.png)
+
+The schematics are drawn by `make schematic_pngs`.
+
+| cell | drawing |
+|---|---|
+| wacmul_core | ![wacmul_core](schematics/wacmul_core.png) |
+| wacmul_squarer | ![wacmul_squarer](schematics/wacmul_squarer.png) |
+| wacmul_input | ![wacmul_input](schematics/wacmul_input.png) |
+| wacmul_bias | ![wacmul_bias](schematics/wacmul_bias.png) |
+| wacmul_ota | ![wacmul_ota](schematics/wacmul_ota.png) |
+| wacmul_dac | ![wacmul_dac](schematics/wacmul_dac.png) |
+| wacmul_comp | ![wacmul_comp](schematics/wacmul_comp.png) |
