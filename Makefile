@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/wacmul_core.toml
 LOGIC := rtl/wacmul_clock_gate.sv rtl/wacmul_cal.sv
 SHELL := /bin/bash
 
-.PHONY: all netlists schematics cosim layout layout_png test logic top experiments records signoff check clean
+.PHONY: all netlists schematics cosim layout layout_png test logic top experiments warmup records signoff check clean
 
 all: netlists cosim layout
 
@@ -66,6 +66,11 @@ top: all
 # core variants under mismatch at typical, outside CI; figures in doc/design_notes.md
 experiments: netlists
 	python3 experiments/core_variants.py | tee build/experiments.log
+
+# whole-circuit warm-up at every corner, outside CI; figures in doc/design_notes.md
+warmup: all
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) warmup_top --corner typical,slow,fast --samples 5 -j 2 --out build/warmup | tee build/warmup.log
 
 # long records on the model at every corner, outside CI; figures in doc/model_records.md
 PLOT_PYTHON ?= /usr/bin/python3

@@ -26,12 +26,12 @@ class MeasurementError(Exception):
     pass
 
 
-def read_run(path):
+def read_run(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise MeasurementError(f"no run data at {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        missing = [name for name in COLUMNS if name not in header]
+        missing = [name for name in columns if name not in header]
         if missing:
             raise MeasurementError(f"run data lacks {', '.join(missing)}")
         rows = []
@@ -51,7 +51,7 @@ def read_run(path):
     table = numpy.array(rows)
     if not numpy.all(numpy.isfinite(table)):
         raise MeasurementError("run data holds nan or inf")
-    data = {name: table[:, header.index(name)] for name in COLUMNS}
+    data = {name: table[:, header.index(name)] for name in columns}
     if numpy.any(numpy.diff(data["time"]) <= 0):
         raise MeasurementError("time does not increase")
     return data
