@@ -191,6 +191,16 @@ The extracted core was not rerun at the crossings in `core_dc` and `core_thd`. N
 
 **Open: shunt current at the corners.** The top bench returns both 100 MOhm source shunts to a fixed level, 0.53 V since the input devices became standard-threshold, while the input level is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast. The shunts then carry 0.01, 0.29 and -0.34 nA against a design target of 0.2 nA (`signoff sim signoff/wacmul.toml top --corner typical,slow,fast`). Because zeroing holds the pin at the same level, the shunt current during calibration equals that after it within 0.04 nA in every sample, and calibration removes it.
 
+**Warm-up on the whole circuit.** `warmup_top` calibrates the circuit of `top` with the logic in d_cosim at 0 C and reads the offset at 70 C with the code found, then does the reverse. ngspice keeps one temperature for a transient run, so each direction takes two runs. In the second run the logic's outputs are held at their state after DONE and reach the blocks through the same bridges and kit buffers, the integrator reset is released at the start of the quiet window, and the offset is read from the integrator slope with both inputs at zero. Both decks of a sample instantiate the same devices in the same order, because the kit draws mismatch per device in that order. The figures below come from `make warmup` (`signoff sim signoff/wacmul.toml warmup_top --corner typical,slow,fast --samples 5 -j 2 --out build/warmup`) on 2026-12-24, on the schematic bias, OTA, trim DAC and comparator with the extracted core. Every sample is within 1.5 nA, the limit of `cal_warmup`.
+
+| corner | code at 0 C | code at 70 C | offset after calibration at 0 C, 70 C (nA) | 0 to 70 C (nA) | 70 to 0 C (nA) | worse of the two (nA) |
+|---|---|---|---|---|---|---|
+| typical | 31 to 41 | 31 to 42 | −0.44 to 0.45, −0.31 to 0.44 | −0.76 to 0.31 | −0.19 to 0.64 | 0.19 to 0.76 |
+| slow | 30 to 40 | 31 to 41 | −0.20 to 0.23, −0.22 to 0.37 | −0.52 to −0.20 | −0.05 to 0.94 | 0.22 to 0.94 |
+| fast | 32 to 42 | 32 to 42 | −0.16 to 0.63, −0.36 to 0.59 | −0.36 to 0.58 | −0.17 to 0.63 | 0.03 to 0.63 |
+
+A sample takes 9 to 15 minutes, and the run took 86 minutes on two cores. With `--same-temperature` (from a scratch copy of the configuration, typical, samples 1 and 2) the bench also reads each code in a held run at its own calibration temperature, and those runs read within 0.007 nA of the calibration runs' offsets (0.008 nA at slow, sample 1, run by hand with the same header). In a held deck edited by hand to place the clock's kit inverter ahead of the IP, the same code read 13.6 nA instead of −0.07 nA (slow, sample 1), so the draws do follow the order of the devices. Not run: the crossing corners, more than five samples per corner, temperatures between the two ends, a temperature that changes during a run, the pilot windows after calibration, and the other blocks as layout. The bench has no row in the specification, so `signoff run` does not run it.
+
 
 ## Layout
 
