@@ -91,6 +91,8 @@ Rows of the project's own:
 | clamp leakage into SUM | ≤ 10 pA | 0.0003 | 0.008 | 0.86 | schematic | integ_overdrive |
 | integrator settling inside the reset | ≤ 2.5 us | 0.89 | 1.32 | 1.64 | schematic | ota_loop |
 
+The whole circuit, calibrated at 0 C and read at 70 C with the code it found, and the reverse, ends within 0.19 to 0.76 nA at typical, 0.22 to 0.94 nA at slow and 0.03 to 0.63 nA at fast over five samples at each corner (`make warmup`, extracted core, 2026-12-24, made before the OTA's second stage was enlarged and not repeated since). This bench has no row, so sign-off does not run it.
+
 The offset with the pilot reference on is the mean of the in-phase and anti-phase pilot windows less the quiet offset. It comes from the square of the reference, which reaches the output through squarers 2 and 3 with gains that differ under mismatch, so calibration at zero input does not see it. Four of the fifteen samples are above 0.5 nA. Three attempts are recorded in `doc/attempts/`, and the row stays open with its best figure of 0.90 nA. Linearity and THD under mismatch are stretch rows because terms linear in one input (feedthrough) and the second harmonic come from copy mismatch that calibration at zero input cannot remove (`doc/design_notes.md`).
 
 ## Feedthrough and offset

@@ -199,7 +199,7 @@ The extracted core was not rerun at the crossings in `core_dc` and `core_thd`. N
 | slow | 30 to 40 | 31 to 41 | −0.20 to 0.23, −0.22 to 0.37 | −0.52 to −0.20 | −0.05 to 0.94 | 0.22 to 0.94 |
 | fast | 32 to 42 | 32 to 42 | −0.16 to 0.63, −0.36 to 0.59 | −0.36 to 0.58 | −0.17 to 0.63 | 0.03 to 0.63 |
 
-A sample takes 9 to 15 minutes, and the run took 86 minutes on two cores. The run was made with the OTA's earlier second stage of 12 sink and 4 load units, before it was made half as large again (see Crossing corners), and was not repeated after that change, which moves the integrator's settling and not its DC offset. With `--same-temperature` (from a scratch copy of the configuration, typical, samples 1 and 2) the bench also reads each code in a held run at its own calibration temperature, and those runs read within 0.007 nA of the calibration runs' offsets (0.008 nA at slow, sample 1, run by hand with the same header). In a held deck edited by hand to place the clock's kit inverter ahead of the IP, the same code read 13.6 nA instead of −0.07 nA (slow, sample 1), so the draws do follow the order of the devices. Not run: the crossing corners, more than five samples per corner, temperatures between the two ends, a temperature that changes during a run, the pilot windows after calibration, and the other blocks as layout. The bench has no row in the specification, so `signoff run` does not run it.
+A sample takes 9 to 15 minutes, and the run took 86 minutes on two cores. The run was made with the OTA's earlier second stage of 12 sink and 4 load units, before it was made half as large again (see Crossing corners), and was not repeated after that change. The nominal `top` run at typical read the same 0.153 nA of offset after calibration before and after it. With `--same-temperature` (from a scratch copy of the configuration, typical, samples 1 and 2) the bench also reads each code in a held run at its own calibration temperature, and those runs read within 0.007 nA of the calibration runs' offsets (0.008 nA at slow, sample 1, run by hand with the same header). In a held deck edited by hand to place the clock's kit inverter ahead of the IP, the same code read 13.6 nA instead of −0.07 nA (slow, sample 1), so the draws do follow the order of the devices. Not run: the crossing corners, more than five samples per corner, temperatures between the two ends, a temperature that changes during a run, the pilot windows after calibration, and the other blocks as layout. The bench has no row in the specification, so `signoff run` does not run it.
 
 
 ## Layout
