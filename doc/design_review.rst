@@ -93,8 +93,8 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - The project's row ``cal_warmup`` (at most 1.5 nA, five mismatch samples, every corner): the
        ``cal_warmup`` bench searches the trim code at DC at 0 C, reads the residual at 70 C with the
        same code, and the reverse. ``dac_dc``, run by hand, prints the drift of the full-scale trim current
-       from 0 to 70 C beside that of the core's IB. The same run on the whole circuit is listed as
-       ``warmup_top``.
+       from 0 to 70 C beside that of the core's IB. The same run on the whole circuit, ``warmup_top``
+       (``make warmup``, outside CI), ends within 0.94 nA over five samples at every corner.
    * - R10
      - The gain is 1/(2·IB), and most of its ±35% window goes to the bias spread. A core bench fed from
        an ideal 200 nA reads a gain near one at every corner, so the gain row could pass while the real
@@ -125,7 +125,7 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        code 0 or 63.
      - ``dac_dc`` under mismatch at every corner and crossing (ILSB 0.84 to 1.17 nA, range down to
        -27.1 to +26.4 nA at slow, 70 C), and the trim code that ``top`` prints in every sample. The
-       datasheet is listed as ``datasheet``.
+       datasheet states ILSB and the range at each corner.
    * - R13
      - The comparator reads OUT against VREF, so the OTA's offset enters every decision. The reset
        level lies -16.2 to +5.1 mV from VREF over six mismatch samples, -0.34 to +0.11 nA at the
@@ -164,7 +164,7 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        prints the mean of the two pilot windows less the quiet offset.
      - The project's row ``pilot_offset`` (at most 0.5 nA, five samples, every corner): 0.10 to
        0.53 nA on the schematic core, and up to 0.90 nA on the extracted core (4 of 15 samples above
-       the limit), listed as ``wacmul:spec:pilot_offset``. ``core_dc`` estimates the same term from
+       the limit), listed as ``wacmul:spec:pilot_offset`` with its three attempts in ``doc/attempts/``. ``core_dc`` estimates the same term from
        its DC grid (``pilot_even_na``), and ``make experiments`` shows that rotating the roles of
        squarers 2 and 3 would leave at most 0.04 nA. The rotation is not built.
    * - R16
