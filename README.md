@@ -20,59 +20,52 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
 
 ## Results
 
-The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are still schematics, so signoff prints every row "on the schematic". Figures come from the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-24 and from `signoff sim` runs of the same benches that day, at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
+The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and mismatch samples, the pins, the trim range per corner, the noise estimate and the curves. The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are schematics, so signoff prints those rows "on the schematic". Figures come from the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-24 at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
 
 | row | limit | worst | where | view | run |
 |---|---|---|---|---|---|
 | linearity error | ≤ 3 %FS | 1.75 %FS | slow | extracted core | core_dc |
-| linearity error, core alone | ≤ 3 %FS | 1.50 %FS | slow | extracted core | core_alone, `signoff run signoff/wacmul_core.toml` |
+| linearity error, core alone | ≤ 3 %FS | 1.75 %FS | slow | extracted core | core_alone, `signoff run signoff/wacmul_core.toml` |
 | gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.767 to 1.243 | fast, slow | extracted core | core_dc |
 | THD | ≤ 3 % (1.5 % typical, stretch) | 1.11 % (0.83 % typical) | slow | extracted core | core_thd |
 | bandwidth, slow at 70 C | ≥ 200 kHz | 348 kHz | slow | extracted core | core_ac |
-| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.59 nA (0.43 nA typical) | fast | extracted core | top |
-| offset before trim | reported | −11.7 to +1.2 nA | every corner | extracted core | top |
+| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.44 nA (0.44 nA typical) | fast | extracted core | top |
+| offset before trim | reported | −10.3 to +1.5 nA | every corner | extracted core | top |
 | calibration | ≤ 320 cycles | 315 cycles | every sample | extracted core | top |
 | pilot error, typical | ≤ 6 %FS | 0.83 %FS | typical | extracted core | top |
 | pilot error | ≤ 13 %FS | 6.17 %FS | slow | extracted core | top |
-| supply current, typical | ≤ 12 uA | 7.65 uA | typical | extracted core | top |
-| integrator phase margin | ≥ 55° | 64.1° | fast | schematic | ota_loop |
+| supply current, typical, logic included | ≤ 12 uA | 8.47 uA | typical | extracted core, logic from the flow | top, logic_flow |
+| integrator phase margin | ≥ 55° | 75.8° | fast | schematic | ota_loop |
 | bias start-up | ≤ 50 us | 18.6 us | slow | schematic | bias_start |
+| model against the transistors, DC product | ≤ 3 %FS | 0.094 %FS | slow | model and extracted core | model_dc |
+| logic bench | 0 failures, ≥ 64 checks | 0 failures, 1790 checks | | RTL and model | logic_tb |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic_reset |
+| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 296.7 ns, 0.215 ns | ss 1.60 V 100 C, ff 1.95 V −40 C | routed logic | logic_flow |
 
 Rows of the project's own:
 
 | row | limit | worst | where | run |
 |---|---|---|---|---|
-| bias restart after a dip or a stopped loop | ≤ 50 us | 35.2 us | slow | bias_restart |
-| integrator recovery after 40 us of overdrive | ≤ 5 us | 2.87 us | slow | integ_overdrive |
-| clamp leakage into SUM | ≤ 10 pA | 0.86 pA | fast | integ_overdrive |
-| integrator settling inside the reset | ≤ 2.5 us | 1.92 us | typical | ota_loop |
-| read-path offset at SUM, with mismatch | ±0.3 nA | −0.165 nA | slow | comp_offset |
-| trim DAC DNL, with mismatch | ≤ 0.3 LSB | 0.21 LSB | slow | dac_dc |
-| HALF step, with mismatch | 0.45 to 0.55 LSB | 0.488 to 0.533 LSB | slow | dac_dc |
-| offset after a 0 to 70 C warm-up, and back | ≤ 1.5 nA | 1.15 nA | slow | cal_warmup |
-| product peaking | ≤ 1 dB | 0.25 dB | typical | core_ac, extracted core |
-| bias-loop pole against the signal path's | ≥ 0.5 | 0.96 | slow | bias_loop, extracted core |
-| gain under mismatch | 0.65 to 1.35 | 0.718 to 1.274 | fast, slow | core_dc, extracted core |
-| THD under mismatch (stretch) | ≤ 3 % | 4.41 %, not met | slow | core_thd, extracted core |
-| linearity under mismatch (stretch) | ≤ 3 %FS | 37.0 %FS, not met | slow | core_dc, extracted core |
 | offset with the pilot reference on | ≤ 0.5 nA | 0.90 nA, not met in 4 of 15 samples | slow | top, extracted core |
+| offset after a 0 to 70 C warm-up, and back | ≤ 1.5 nA | 0.65 nA | slow | cal_warmup |
+| read-path offset at SUM, with mismatch | ±0.3 nA | −0.085 nA | typical, slow | comp_offset |
+| gain under mismatch | 0.65 to 1.35 | 0.718 to 1.274 | fast, slow | core_dc, extracted core |
+| linearity under mismatch (stretch) | ≤ 3 %FS | 37.0 %FS, not met | slow | core_dc, extracted core |
+| THD under mismatch (stretch) | ≤ 3 % | 4.41 %, not met | slow | core_thd, extracted core |
+| product peaking | ≤ 1 dB | 0.25 dB | typical | core_ac, extracted core |
+| bias-loop pole against the signal path's | ≥ 0.5 | 0.956 | slow | bias_loop, extracted core |
+| trim DAC DNL, with mismatch | ≤ 0.3 LSB | 0.18 LSB | slow | dac_dc |
+| HALF step, with mismatch | 0.45 to 0.55 LSB | 0.492 to 0.518 LSB | slow | dac_dc |
+| bias restart after a dip or a stopped loop | ≤ 50 us | 35.2 us | slow | bias_restart |
+| integrator recovery after 40 us of overdrive | ≤ 5 us | 2.89 us | slow | integ_overdrive |
+| clamp leakage into SUM | ≤ 10 pA | 0.86 pA | fast | integ_overdrive |
+| integrator settling inside the reset | ≤ 2.5 us | 1.64 us | slow | ota_loop |
 
-The input level VIN is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast, and moves by at most 39.3 mV over ±100 nA (core_dc, nominal). ILSB is 0.97 to 1.00 nA at typical, 0.89 to 0.92 nA at slow and 1.09 to 1.12 nA at fast over five samples, and at slow the trim range is −27.7 to +27.8 nA at its narrowest (dac_dc).
+The offset with the pilot reference on is the one row that is not met. Its three recorded attempts are in `doc/attempts/`, and `signoff/wacmul.toml` names them as out of reach. Linearity and THD under mismatch are stretch rows. The real-number model's long records (calibration over 200 seeds at each corner, and milliseconds of pilot detection in a closed bias loop) are in `doc/model_records.md`. `doc/design_notes.md` keeps the failures met on the way and the crossing-corner table, and `doc/design_review.rst` the review findings with the run that covers each.
 
-The calibration logic is placed and routed by the stock OpenROAD flow on sky130hd (`flow/`), and the logic_flow bench times the routed layout with its extracted parasitics, one corner at a time with a 5% derate, at ss, 1.60 V, 100 C and at ff, 1.95 V, −40 C, which bracket the specification's range. Its figures come from `signoff sim signoff/wacmul.toml logic_flow --corner typical`:
+### Release check
 
-| figure | limit | value | where |
-|---|---|---|---|
-| detailed-route violations | 0 | 0 | routed layout |
-| setup slack | ≥ 0 | 296.7 ns | ss, 1.60 V, 100 C |
-| hold slack | ≥ 0 | 0.215 ns | ff, 1.95 V, −40 C |
-| power during the search, 1 MHz, data activity 0.1 | reported | 2.61 uW | typical |
-| power after DONE, clock still running at the gate | reported | 0.372 uW | typical |
-| leakage, clock stopped | reported | 0.85 nW | typical |
-
-The block has 186 cells on a core of 3716 um².
-
-The real-number model, the logic's self-checking bench and its reset test are not built yet, and one row of the project's own and two of its stretch rows are not met, so the verdict is SIGNOFF OPEN. Every open item is listed in `signoff/pending`. `doc/design_notes.md` keeps the failures met on the way and the crossing-corner table, and `doc/design_review.rst` the review findings with the run that covers each.
+`signoff run --release` was run once on each configuration on 2026-12-24, and it reproduced every figure above. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN: 29 of its 30 rows pass, the three planted faults are caught, and the one open row is the offset with the pilot reference on, 0.90 nA at slow against 0.5 nA in 4 of 15 samples. It stands as out of reach with its three attempts (copies matched by size, larger input devices that put the input pole below 1 MHz, and a rotation of squarers 2 and 3 that is estimated to leave 0.04 nA but needs switches, logic and a new layout that are not built). The stretch rows for linearity and THD under mismatch are printed as missed, 37.0 %FS and 4.41 %. So wacmul is not signed off, and `signoff/pending` lists these three items.
 
 ## Blocks
 
@@ -86,13 +79,15 @@ The real-number model, the logic's self-checking bench and its reset test are no
 | wacmul_comp | xschem, drawn | `xschem/wacmul_comp.sch` |
 | wacmul_integ | SPICE, hand-written | `spice/wacmul_integ.spice` |
 | wacmul | SPICE, hand-written | `spice/wacmul.spice` |
-| wacmul_cal | SystemVerilog | `rtl/wacmul_cal.sv` |
+| wacmul_cal | SystemVerilog | `rtl/wacmul_cal.sv` with `rtl/wacmul_clock_gate.sv` |
+| real-number model | SystemVerilog, `real` | `rtl/wacmul_model.sv` with the core, trim DAC, integrator and comparator models beside it |
+| logic flow | OpenROAD-flow-scripts, sky130hd | `flow/` |
 
 Every leaf schematic is drawn with wires and titled sections, and the core's layout follows its groups. The DAC's unit arrays are vector instances (such as `MDIODE[1:64]`), which xschem expands into one device line per unit to give each unit its own mismatch draw. Each device carries the reason for its size as a note beside it.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml` and, for the drawn core, `signoff/wacmul_core.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`, and for the calibration logic Yosys, OpenROAD and the OpenROAD-flow-scripts under `$FLOW_HOME`.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml` and, for the drawn core, `signoff/wacmul_core.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`, and for the calibration logic Yosys, OpenROAD and the OpenROAD-flow-scripts under `$FLOW_HOME`. The datasheet's plots need Matplotlib (`PLOT_PYTHON`, the system's Python 3 by default) and `rsvg-convert` (Debian's librsvg2-bin), which CI does not use.
 
 ## Commands
 
@@ -111,6 +106,22 @@ One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 c
 The calibration logic through the OpenROAD flow, with its timing and power, into a folder of its own (about two minutes on two threads):
 
     python3 flow/logic_flow.py build/flow
+
+The logic's self-checking bench around the real-number model and its reset test, as sign-off runs them:
+
+    make logic
+
+The model's long records, calibration over 200 seeds and 5 ms of pilot detection at every corner, with their own transistor runs for the parameters (about 30 minutes on six threads, `doc/model_records.md`):
+
+    make records
+
+The whole circuit calibrated at 0 C and read at 70 C with the same code, and the reverse, five samples at every corner (about 90 minutes on two threads):
+
+    make warmup
+
+The datasheet's curves from runs of the sign-off benches, and the schematics drawn to PNG:
+
+    make plots schematic_pngs
 
 The core variants under mismatch that the design notes quote (rotations of the squarers' roles and a sampled canceller, at typical on the schematic, about 15 minutes):
 
