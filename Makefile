@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/wacmul_core.toml
 LOGIC := rtl/wacmul_clock_gate.sv rtl/wacmul_cal.sv
 SHELL := /bin/bash
 
-.PHONY: all netlists cosim layout layout_png test logic top experiments warmup records plots schematic_pngs signoff check clean
+.PHONY: all netlists cosim layout layout_png test logic top experiments offset_spread warmup records plots schematic_pngs signoff check clean
 
 all: netlists cosim layout
 
@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
 
-cosim: build/cosim/wacmul_cal
+cosim: build/cosim/wacmul_cal build/cosim/wacmul_cal_gates
 
 layout: build/layout/wacmul_core.gds
 
@@ -45,6 +45,22 @@ build/cosim/wacmul_cal: $(LOGIC) benches/wacmul_cal_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
+# the routed logic, which the whole-circuit bench runs in its kit cells and reads the power of
+FLOW_RESULTS := build/flow/results/sky130hd/wacmul_cal/base
+KIT_VERILOG = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+
+$(FLOW_RESULTS)/6_final.odb: $(LOGIC) flow/config.mk flow/wacmul_cal.sdc flow/report.tcl flow/logic_flow.py
+	python3 flow/logic_flow.py build/flow > build/flow.log
+	@test -s $@
+
+# -s names the one root, since the kit's library leaves every unused cell a root of its own.
+# The cells run with zero delay: with unit delays Icarus runs ahead of a time step that ngspice
+# then rejects, and d_cosim stops on the time reversal.
+build/cosim/wacmul_cal_gates: $(FLOW_RESULTS)/6_final.odb benches/wacmul_cal_gates_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s wacmul_cal_gates_cosim -o $@ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v benches/wacmul_cal_gates_cosim.sv
+
 # unit tests of the measurements
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -58,9 +74,26 @@ logic:
 top: all
 	signoff sim $(CONFIG) top --corner typical
 
-# core variants under mismatch at typical, outside CI; figures in doc/design_notes.md
+# core variants under mismatch (typical; chopping schemes at slow and fast), outside CI; figures in doc/design_notes.md
 experiments: netlists
 	python3 experiments/core_variants.py | tee build/experiments.log
+	set -o pipefail; python3 experiments/chopper.py | tee build/experiments_chopper.log
+
+# the core's offset at zero input over 30 fixed-seed mismatch samples at typical, schematic and extracted,
+# and the group currents on the schematic, outside CI; figures in doc/design_notes.md
+OFFSET_SAMPLES ?= 30
+offset_spread: netlists layout
+	@mkdir -p build/offset
+	cp $(CONFIG) build/offset/offset_spread.toml
+	for bench in offset_core offset_groups; do \
+	  printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n\n[[spec]]\nname = "%s"\nfigure = "%s.offset_na"\nmax = 1000\nunit = "nA"\ncell = "wacmul_core"\nsamples = $(OFFSET_SAMPLES)\ncorners = ["typical"]\nstretch = true\nabout = "offset spread, outside CI"\n' \
+	    $$bench $$bench $$bench $$bench >> build/offset/offset_spread.toml; done
+	signoff sim build/offset/offset_spread.toml offset_core --corner typical --samples $(OFFSET_SAMPLES) --schematic -j 2 --out build/offset/schematic
+	signoff sim build/offset/offset_spread.toml offset_core --corner typical --samples $(OFFSET_SAMPLES) -j 2 --out build/offset/extracted
+	signoff sim build/offset/offset_spread.toml offset_groups --corner typical --samples $(OFFSET_SAMPLES) --schematic -j 2 --out build/offset/groups
+	set -o pipefail; for view in schematic extracted; do echo "$$view:"; \
+	  python3 benches/offset_stats.py build/offset/$$view/spec/values.csv --row offset_core --min-samples $(OFFSET_SAMPLES) || exit 1; \
+	done | tee build/offset/offset_spread.log
 
 # whole-circuit warm-up at every corner, outside CI; figures in doc/design_notes.md
 warmup: all

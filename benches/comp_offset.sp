@@ -25,10 +25,12 @@ Cread_wire read 0 5f
 Isaturate 0 sum pwl(0 0 5u 0 5.01u -40n 30u -40n 30.01u 0)
 Itest 0 sum dc 0
 
-* reset and sample as the logic drives them, strobe 47.5 us after the sample opens
-Vrst_src rst_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 30u 0 30.005u {vdd} 33u {vdd} 33.005u 0)
-Vsample_src sample_src 0 pwl(0 {vdd} 5.5u {vdd} 5.505u 0 30u 0 30.005u {vdd} 33.5u {vdd} 33.505u 0)
-Vclk_src clk_src 0 pwl(0 0 81u 0 81.005u {vdd} 82u {vdd} 82.005u 0)
+* reset and sample as the logic drives them, the strobe on the falling edge 48 us after the sample opens,
+* and the next reset half a cycle into the strobe
+Vrst_src rst_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 30u 0 30.005u {vdd} 33u {vdd} 33.005u 0 82u 0 82.005u {vdd})
+Vsample_src sample_src 0 pwl(0 {vdd} 5.5u {vdd} 5.505u 0 30u 0 30.005u {vdd} 33.5u {vdd} 33.505u 0
++ 82u 0 82.005u {vdd})
+Vclk_src clk_src 0 pwl(0 0 81.5u 0 81.505u {vdd} 82.5u {vdd} 82.505u 0)
 Xrst_buf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 Xsample_buf sample_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 Xclk_buf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
@@ -56,18 +58,24 @@ let cap = 0
 let kick_read = 0
 let kick_hold = 0
 let hold_error = 0
+let upsets = 0
 
-* bisection on the test current, the decision read a cycle after the strobe
+* bisection on the test current, the decision read 200 ns after the strobe as the logic's timing allows,
+* and again once the next reset has closed and the strobe has ended
 while step < 8
   let middle = (low + high)/2
   alter itest dc = $&middle
-  tran 5n 83u 0 20n
+  tran 5n 83.5u 0 20n
 
-  meas tran comp_late find v(comp_buf) at=82.9u
-  meas tran supply find v(vdd) at=82.9u
+  meas tran comp_read find v(comp_buf) at=81.7u
+  meas tran comp_late find v(comp_buf) at=83.4u
+  meas tran supply find v(vdd) at=83.4u
+  if (comp_read > supply/2) ne (comp_late > supply/2)
+    let upsets = upsets + 1
+  end
 
   * a net current out of SUM makes OUT rise past the sampled level
-  if comp_late > supply/2
+  if comp_read > supply/2
     let low = middle
   else
     let high = middle
@@ -79,12 +87,12 @@ while step < 8
   end
 
   if step = 7
-    meas tran read_before find v(read) at=80.99u
-    meas tran read_max max v(read) from=80.99u to=82.99u
-    meas tran read_min min v(read) from=80.99u to=82.99u
-    meas tran hold_before find v(hold) at=80.99u
-    meas tran hold_max max v(hold) from=80.99u to=82.99u
-    meas tran hold_min min v(hold) from=80.99u to=82.99u
+    meas tran read_before find v(read) at=81.49u
+    meas tran read_max max v(read) from=81.49u to=81.99u
+    meas tran read_min min v(read) from=81.49u to=81.99u
+    meas tran hold_before find v(hold) at=81.49u
+    meas tran hold_max max v(hold) from=81.49u to=81.99u
+    meas tran hold_min min v(hold) from=81.49u to=81.99u
     let kick_read = max(read_max - read_before, read_before - read_min)
     let kick_hold = max(hold_max - hold_before, hold_before - hold_min)
     meas tran out_open find v(out) at=33.5u
@@ -97,11 +105,14 @@ end
 
 setplot const
 let edge = 1.27e-9
-if low > -edge & high < edge
+if upsets > 0
+  echo "error: the held decision changed after the read in $&upsets runs"
+end
+if upsets = 0 & low > -edge & high < edge
   let offset = (low + high)/2
   let offset_na = offset*1e9
   let cap_pf = cap*1e12
-  let offset_mv = offset*47.5e-6/cap*1e3
+  let offset_mv = offset*48e-6/cap*1e3
   let kick_inp_mv = kick_read*1e3
   let kick_inn_mv = kick_hold*1e3
   let hold_error_mv = hold_error*1e3
@@ -111,7 +122,8 @@ if low > -edge & high < edge
   echo "kick_inp_mv = $&kick_inp_mv"
   echo "kick_inn_mv = $&kick_inn_mv"
   echo "hold_error_mv = $&hold_error_mv"
-else
+end
+if low <= -edge | high >= edge
   echo "error: no decision threshold within 1.28 nA of zero"
 end
 .endc

@@ -44,9 +44,9 @@ noise v(read) Iin1 lin 1 20k 20k
 let noise_20k_fa = onoise_spectrum * 1e6
 echo "noise_20k_fa = $&noise_20k_fa"
 
-* rms over the noise bandwidth of one 47.5 us window, 1/(2T), from 100 Hz because the sampled
+* rms over the noise bandwidth of one 48 us window, 1/(2T), from 100 Hz because the sampled
 * reset level removes what is slower than a bit
-noise v(read) Iin1 dec 50 100 10.5k
+noise v(read) Iin1 dec 50 100 10.4k
 let window_rms_pa = onoise_total * 1e3
 echo "window_rms_pa = $&window_rms_pa"
 .endc

@@ -39,8 +39,8 @@ Xdac vdd 0 b5 low low low low low low ib_dac sum wacmul_dac
 .save i(Vmeas)
 
 .control
-* one period of settling and five for the spectrum, on a fixed 50 ns step
-tran 50n 300u 0 50n
+* one period of settling and five for the spectrum, steps of up to 250 ns put on a 50 ns grid
+tran 50n 300u 0 250n
 linearize i(Vmeas)
 wrdata core_thd.txt i(Vmeas)
 .endc

@@ -57,7 +57,7 @@ Xcomp vdd 0 read hold clk_idle comp wacmul_comp
 .save @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[vbs] @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[vds]
 
 .control
-tran 10n 200u
+tran 10n 200u 0 100n
 
 * recovery, counted from the start of the falling input edge
 meas tran reset_level avg v(sum) from=89u to=90u

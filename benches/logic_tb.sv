@@ -143,7 +143,7 @@ module logic_tb;
         int cycles;
         core_offset_na = -4.6;
         apply_reset();
-        wait (dut.cal.bit_index === 3'd3 && dut.comp_clk === 1'b1);
+        do @(posedge dut.comp_clk); while (dut.cal.bit_index !== 3'd3);
         force dut.cal.comp = 1'bx;
         @(posedge clk);
         #1 release dut.cal.comp;
@@ -193,17 +193,28 @@ module logic_tb;
         check(trim === held && done === 1'b1 && dut.half === 1'b1, "outputs hold after DONE");
     endtask
 
-    // sample opens half a cycle after INT_RST falls, and the strobe comes 47.5 us later
-    realtime reset_end, sample_end;
+    // sample opens on the falling edge half a cycle after INT_RST falls, and the strobe comes on a falling
+    // edge 48 us later, one strobe for each bit
+    localparam realtime WINDOW_NS = 48000.0;
+    realtime reset_end, sample_end, strobe_start;
+    int strobes = 0;
+    always @(negedge rst_n or dut.cal.phase) if (dut.cal.phase === dut.cal.START) strobes = 0;
     always @(negedge dut.int_rst) if (rst_n) reset_end = $realtime;
     always @(negedge dut.sample) if (rst_n) begin
         sample_end = $realtime;
-        check(sample_end - reset_end == 500.0, $sformatf("sample opens %0.1f ns after INT_RST falls",
-              sample_end - reset_end));
+        check(clk === 1'b0 && sample_end - reset_end == 500.0,
+              $sformatf("sample opens %0.1f ns after INT_RST falls, clock %b", sample_end - reset_end, clk));
     end
-    always @(posedge dut.comp_clk) if (rst_n)
-        check(dut.sample === 1'b0 && $realtime - sample_end == 47500.0,
-              $sformatf("strobe %0.1f ns after the sample opens", $realtime - sample_end));
+    always @(posedge dut.comp_clk) if (rst_n) begin
+        strobe_start = $realtime;
+        strobes++;
+        check(clk === 1'b0 && dut.sample === 1'b0 && strobe_start - sample_end == WINDOW_NS,
+              $sformatf("strobe %0.1f ns after the sample opens, clock %b", strobe_start - sample_end, clk));
+    end
+    always @(negedge dut.comp_clk) if (rst_n)
+        check($realtime - strobe_start == 1000.0, $sformatf("strobe %0.1f ns long", $realtime - strobe_start));
+    always @(posedge done) if (rst_n)
+        check(strobes == 6, $sformatf("%0d strobes before DONE", strobes));
 
     // a search that never ends stops the bench at a fixed simulated time
     initial begin

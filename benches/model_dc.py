@@ -33,36 +33,58 @@ DECK = """\
 * model_dc core and trim DAC at one corner, for the real-number model
 .include {header}
 .include {netlist}
+.include {integrator}
 
 .param vin_level=0.53
 
 Vdd vdd 0 {{vdd}}
 
-* bias, unused outputs into diode loads
 Xbias vdd 0 ib_core ib_ota ib_dac vref wacmul_bias
-Xload_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 Cvref_wire vref 0 20f
 
 * input sources, 1 GOhm and 0.2 pF returned to the input level
+* The 9 x 9 grid is a staircase in transient, IN1 up and down in turn while IN2 steps, so every step
+* is 25 nA. A dc sweep needs gmin stepping at every point here and takes six times as long.
+* Each step source gives 1 V for 1 nA.
+.param hold=16u edge=0.1u
+.csparam hold={{hold}}
+.csparam edge={{edge}}
 Vin_level vin_ret 0 {{vin_level}}
-Iin1 vin_ret in1 dc 0 ac 1
+Vstep1 step1 0 pwl(0 -100 {{1*hold-edge}} -100 {{1*hold}} -75 {{2*hold-edge}} -75 {{2*hold}} -50
++ {{3*hold-edge}} -50 {{3*hold}} -25 {{4*hold-edge}} -25 {{4*hold}} 0 {{5*hold-edge}} 0 {{5*hold}} 25
++ {{6*hold-edge}} 25 {{6*hold}} 50 {{7*hold-edge}} 50 {{7*hold}} 75 {{8*hold-edge}} 75 {{8*hold}} 100
++ {{9*hold-edge}} 100 {{9*hold}} 100 {{10*hold-edge}} 100 {{10*hold}} 75 {{11*hold-edge}} 75 {{11*hold}} 50
++ {{12*hold-edge}} 50 {{12*hold}} 25 {{13*hold-edge}} 25 {{13*hold}} 0 {{14*hold-edge}} 0 {{14*hold}} -25
++ {{15*hold-edge}} -25 {{15*hold}} -50 {{16*hold-edge}} -50 {{16*hold}} -75 {{17*hold-edge}} -75
++ {{17*hold}} -100 {{18*hold-edge}} -100 {{18*hold}} -100) r=0
+Gin1 vin_ret in1 step1 0 1n
 Rin1 in1 vin_ret 1G
 Cin1 in1 vin_ret 0.2p
-Iin2 vin_ret in2 dc 0
+Vstep2 step2 0 pwl(0 -100 {{9*hold-edge}} -100 {{9*hold}} -75 {{18*hold-edge}} -75 {{18*hold}} -50
++ {{27*hold-edge}} -50 {{27*hold}} -25 {{36*hold-edge}} -25 {{36*hold}} 0 {{45*hold-edge}} 0 {{45*hold}} 25
++ {{54*hold-edge}} 25 {{54*hold}} 50 {{63*hold-edge}} 50 {{63*hold}} 75 {{72*hold-edge}} 75 {{72*hold}} 100
++ {{81*hold-edge}} 100)
+Gin2 vin_ret in2 step2 0 1n
 Rin2 in2 vin_ret 1G
 Cin2 in2 vin_ret 0.2p
+
+* plain sources for the ac and dac runs, with the staircase switched off
+Iin1 vin_ret in1 dc 0 ac 1
+Iin2 vin_ret in2 dc 0
 
 Vzero zero_src 0 0
 Xzero_buf zero_src 0 0 vdd vdd zero sky130_fd_sc_hd__buf_2
 
 Xdut vdd 0 in1 in2 zero ib_core out wacmul_core
 
-* summing node held at mid-supply in place of the integrator, core and dac read apart
+* integrator held in reset, so SUM is its virtual ground at VREF; core and dac read apart
 Vmeas out sum dc 0
 Vdac_meas dac_out sum dc 0
-Vsum sum 0 {{vdd/2}}
 Csum_wire sum 0 20f
+Vrst rst_src 0 {{vdd}}
+Xrst_buf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+Xinteg vdd 0 vref sum integ_out rst rst integ_hold ib_ota wacmul_integ
+Cinteg_out integ_out 0 15f
 
 * trim dac, bits through kit buffers
 Vb5 d5 0 {{vdd}}
@@ -83,10 +105,55 @@ Xdac vdd 0 b5 b4 b3 b2 b1 b0 half ib_dac dac_out wacmul_dac
 
 .control
 set num_threads=1
-set wr_singlescale
-dc Iin1 -100n 100n 25n Iin2 -100n 100n 25n
-wrdata core_dc.dat i(Vmeas)
+* results live in the const plot, which the transient's plot can reach
+setplot const
+let iout = vector(81)
+let early = vector(81)
+let level1 = vector(81)
+let level2 = vector(81)
 
+let stop = 81 * hold
+tran 20n $&stop 0 1u
+if time[length(time) - 1] < stop - edge
+  echo "model_dc: transient stopped before the last grid point"
+  quit 1
+end
+let valid = 0
+let current = i(Vmeas)
+let valid = length(current)
+if valid < 2
+  echo "model_dc: no output current"
+  quit 1
+end
+
+* grid point index = column + 9 * row, sampled at the end of its step and a quarter step earlier
+let index = 0
+while index < 81
+  let column = index - 9 * floor(index / 9)
+  let row = floor(index / 9)
+  let odd = row - 2 * floor(row / 2)
+  let slot = row * 9 + column + odd * (8 - 2 * column)
+  let when = (slot + 1) * hold - 2 * edge
+  let before = when - hold / 4
+  meas tran sample find i(Vmeas) at=$&when
+  meas tran sample_before find i(Vmeas) at=$&before
+  meas tran sample1 find v(in1) at=$&when
+  meas tran sample2 find v(in2) at=$&when
+  let iout[index] = sample
+  let early[index] = sample_before
+  let level1[index] = sample1
+  let level2[index] = sample2
+  let index = index + 1
+end
+set wr_singlescale
+setplot new
+let point = vector(81)
+let grid_out = const.iout
+setscale point
+wrdata core_dc.dat grid_out
+
+alter @Gin1[gain] = 0
+alter @Gin2[gain] = 0
 alter Iin2 dc = 100n
 ac dec 20 1k 20meg
 wrdata core_ac.dat mag(i(Vmeas))
@@ -255,7 +322,8 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(folder, "model_dc.sp")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
+        handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                 integrator=os.path.join(os.getcwd(), "spice", "wacmul_integ.spice")))
     with open(os.path.join(folder, "model_dc.log"), "w") as log:
         run = subprocess.run(["ngspice", "-b", "model_dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if run.returncode != 0:

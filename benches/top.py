@@ -1,9 +1,15 @@
 """Reads the whole-circuit run written by benches/top.sp and prints its figures."""
 
 import os
+import re
+import subprocess
 import sys
 
 import numpy
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "flow"))
+
+from logic_flow import ReportError, power  # noqa: E402
 
 FULL_SCALE = 25e-9
 PILOT_PRODUCT = 5e-9
@@ -12,9 +18,13 @@ QUIET_SETTLE = 5e-6
 RESET_SETTLE = 1e-6
 SWING_MARGIN = 0.3
 
-# the logic runs in d_cosim and draws nothing here. After DONE its clock stops at the gate, and the
-# flow's power report at typical (logic_flow logic_done_power_uw, 0.372 uW at 1.8 V) is added to idd_ua.
-LOGIC_AFTER_DONE = 0.207e-6
+# The logic runs in d_cosim as the routed gate netlist in the kit's cell models and draws nothing in
+# ngspice. Its supply current comes from OpenSTA's power on the routed netlist with the activity that
+# this run dumped from 1 us after DONE to its end, at the typical Liberty corner.
+FLOW_RESULTS = os.path.join("build", "flow", "results", "sky130hd", "wacmul_cal", "base")
+LIBERTY = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+LOGIC_VCD = "wacmul_cal_done.vcd"
+LOGIC_SCOPE = "wacmul_cal_gates_cosim/cal"
 
 COLUMNS = ["time", "v(out)", "v(xdut.vref)", "v(rst_n)", "v(clk)", "v(int_rst)", "v(clk_comp)",
            "v(done)", "v(zero)", "v(half)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)",
@@ -145,7 +155,38 @@ def time_average(time, signal, window):
     return float(numpy.sum(signal[window] * weights) / numpy.sum(weights))
 
 
-def measure(data):
+def annotated_pins(text):
+    """Pins that the activity file annotated, from OpenSTA's report_activity_annotation."""
+    found = re.findall(r"^vcd\s+(\d+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasurementError("no count of pins annotated from the activity file")
+    return int(found[0])
+
+
+def logic_power(folder):
+    """Total power in W of the routed logic over the run's window after DONE."""
+    vcd = os.path.join(folder, LOGIC_VCD)
+    if not os.path.isfile(vcd) or os.path.getsize(vcd) == 0:
+        raise MeasurementError("the run wrote no logic activity after DONE")
+    environment = dict(os.environ, POWER_LIBERTY=os.path.join(os.environ["PDK_ROOT"], LIBERTY),
+                       POWER_RESULTS=FLOW_RESULTS, POWER_SDC=os.path.join("flow", "wacmul_cal.sdc"),
+                       POWER_SCOPE=LOGIC_SCOPE, POWER_VCD=vcd)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", os.path.join("flow", "logic_power.tcl")],
+                            capture_output=True, text=True, env=environment)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, "logic_power.log"), "w") as handle:
+        handle.write(text)
+    if result.returncode != 0 or re.search(r"^Error", text, re.M):
+        raise MeasurementError("OpenSTA failed on the logic's power, see logic_power.log")
+    if annotated_pins(text) == 0:
+        raise MeasurementError("the activity file annotated no pin of the routed netlist")
+    try:
+        return power(text, "logic_power.log")["total"]
+    except ReportError as error:
+        raise MeasurementError(str(error)) from None
+
+
+def measure(data, logic_watts):
     time = data["time"]
     vdd = float(numpy.max(data["v(rst_n)"]))
     if vdd < 1.0:
@@ -206,7 +247,8 @@ def measure(data):
     after = (time >= quiet) & (time <= stop)
     analog = -time_average(time, data["i(vdd_ip)"], after)
     figures["idd_analog_ua"] = analog * 1e6
-    figures["idd_ua"] = (analog + LOGIC_AFTER_DONE) * 1e6
+    figures["idd_logic_ua"] = logic_watts / vdd * 1e6
+    figures["idd_ua"] = (analog + logic_watts / vdd) * 1e6
 
     # source shunt currents, during calibration and after it
     during = (time >= release) & (time <= done)
@@ -221,7 +263,7 @@ def measure(data):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = measure(read_run(os.path.join(folder, "top.dat")))
+        figures = measure(read_run(os.path.join(folder, "top.dat")), logic_power(folder))
     except MeasurementError as error:
         print(f"top.py: {error}", file=sys.stderr)
         return 1

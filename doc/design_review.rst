@@ -5,7 +5,8 @@ The architecture plan was reviewed before any circuit was drawn, by working conc
 the worst corner. The table keeps each finding that held, its severity, the fix that is in the design, and
 the test or run that covers it now. Where that part is not built yet, a key without a colon in
 ``signoff/pending`` says so. Cases R9 and R10 come from a second reading of the plan, R11 to R21 from the
-review of the first circuit, and R22 to R26 from the review of the revised plan.
+review of the first circuit, R22 to R26 from the review of the revised plan, and R27 to R45 from the
+review of the specification as built and from runs at its limits.
 
 .. list-table::
    :header-rows: 1
@@ -90,11 +91,11 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
      - high
      - The trim DAC runs from a temperature-flat reference (a PTAT and a CTAT current, both over
        res_high_po), while the core keeps its PTAT IB.
-     - The project's row ``cal_warmup`` (at most 1.5 nA, five mismatch samples, every corner): the
-       ``cal_warmup`` bench searches the trim code at DC at 0 C, reads the residual at 70 C with the
-       same code, and the reverse. ``dac_dc``, run by hand, prints the drift of the full-scale trim current
-       from 0 to 70 C beside that of the core's IB. The same run on the whole circuit, ``warmup_top``
-       (``make warmup``, outside CI), ends within 0.94 nA over five samples at every corner.
+     - ``dac_dc`` prints the drift of the full-scale trim current from 0 to 70 C (-2.3% at typical)
+       beside that of the core's IB (+20%). The warm-up itself is judged on the whole circuit,
+       ``warmup_top`` (``make warmup``, outside CI), which ended within 0.94 nA over five samples at every
+       corner before the OTA, read path and bias changed (see R30). The DC row ``cal_warmup``, which met
+       it with an ideal decision, is removed (R27).
    * - R10
      - The gain is 1/(2·IB), and most of its ±35% window goes to the bias spread. A core bench fed from
        an ideal 200 nA reads a gain near one at every corner, so the gain row could pass while the real
@@ -279,3 +280,105 @@ review of the first circuit, and R22 to R26 from the review of the revised plan.
        39.3 mV at slow (nominal) and 42.5 mV in the worst mismatch sample.
      - ``core_dc`` (``vin_swing_mv``, ``vin_v``), ``bandwidth`` (348 kHz at slow, 70 C, extracted) and the rows
        under mismatch.
+   * - R27
+     - ``core_dc``, ``core_alone``, the deck of ``model_dc`` and ``cal_warmup`` held SUM with a bench source,
+       and ``cal_warmup`` decided each bit by the sign of that source's current.
+     - medium
+     - ``core_dc`` and ``model_dc`` load SUM with the integrator held in reset and read the current through a 0
+       V source. ``cal_warmup`` is removed, and the warm-up is judged on the whole circuit
+       (``warmup_top``). ``core_alone`` keeps its bench source, because the drawn core's configuration
+       may hold no undrawn block.
+     - ``linearity`` and ``gain`` (``signoff sim signoff/wacmul.toml core_dc --corner typical,slow,fast``:
+       1.07, 1.75 and 0.70 %FS, gain 1.000, 1.243 and 0.767), ``model_agreement``.
+   * - R28
+     - The supply row added a constant 0.207 uA for the logic, copied from an old power report.
+     - medium
+     - The whole-circuit deck runs the routed gate netlist in d_cosim and dumps its activity after DONE, and
+       ``top`` reads OpenSTA's power of the routed netlist with that activity (typical Liberty). The
+       constant is gone.
+     - ``supply_current`` (``top`` at typical: 8.267 uA analog, 0.208 uA logic, 8.475 uA).
+   * - R29
+     - ``pilot_offset`` carried out_of_reach while its third attempt estimated 0.04 nA for a change that was
+       not built.
+     - medium
+     - out_of_reach removed. The row stays in ``signoff/pending`` until the chopped core meets it. The chopper
+       experiment chose the four-state double chop (0.097 nA at worst, schematic).
+     - ``pilot_offset``, open.
+   * - R30
+     - The whole-circuit warm-up was run before the OTA's second stage changed and not repeated.
+     - low
+     - Not rerun: the read path and the bias block have changed since, and thirty whole-circuit runs do not fit
+       the sign-off's CPU budget, so it has no row.
+     - ``make warmup``, listed as ``warmup_top``.
+   * - R31
+     - ``bias_start``, ``bias_restart`` and ``dac_dc`` loaded the bias outputs with single diodes.
+     - medium
+     - ``bias_start`` loads IB_CORE with the core (ZERO high), IB_OTA and VREF with the integrator in reset and
+       IB_DAC with the trim DAC. On those loads a ``bias_restart`` run took 13 minutes at fast and a
+       ``dac_dc`` sample 1 to 3 minutes, so both keep their earlier loads.
+     - ``bias_start`` (19.1, 22.4 and 15.8 us), listed as ``bias_bench_loads``.
+   * - R32
+     - Matched signal nets of the core routed side by side in alphabetical channels.
+     - medium
+     - Belongs to the redrawn chopped core.
+     - Open, ``chopped_core``.
+   * - R33
+     - The loop-bias mirror of each squarer and the input cancellers run at unequal drain voltages.
+     - medium
+     - Not changed.
+     - Open, ``loop_bias_drains``.
+   * - R34
+     - The VREF divider and the restart source carried 0.1 nA at slow, and VREF's settling was not read.
+     - medium
+     - The divider is two pfet_01v8_lvt units of 0.42/20 in series per half and M23 copies its upper half:
+       44.9, 10.9 and 106.5 nA at typical, slow and fast. ``bias_start`` prints ``vref_settle_us``.
+     - The project's row ``vref_settle`` (at most 50 us): 17.3, 23.4 and 18.6 us (``bias_start``, no mismatch).
+   * - R35
+     - Size notes that the numbers contradict.
+     - low
+     - The bias block's changed devices carry their real currents per corner. MIB's note says moderate
+       inversion at slow, MNI's gives 39.3 mV of swing at slow and 42.5 mV in the worst mismatch sample,
+       and the layout note says that each squarer's devices stand in a block of their own, not interleaved.
+     - Reading.
+   * - R36
+     - Gain-setting parts of squarers 2 and 3 not matched in the layout.
+     - medium
+     - Belongs to the redrawn chopped core.
+     - Open, ``chopped_core``.
+   * - R37
+     - A supply step after calibration moved the offset by 3.3 nA/V, because SUM follows VREF at VDD/2.
+     - medium
+     - A row of the project's own. The cause is the uncascoded output fold MFO (+0.33/-0.31 nA for -/+10% at
+       typical) and output reference MREF (+0.28/-0.23 nA); the cascoded T copies move 0.02 to 0.04 nA
+       and the DAC 0.04 nA. Cascodes on MFO and MREF are not built.
+     - ``supply_step`` (at most 0.5 nA, five samples, every corner): up to 0.87 nA at slow, not met, listed.
+   * - R38
+     - A clean-clone CI took 230 minutes of CPU on eight cores.
+     - high
+     - The whole-circuit deck runs with trtol at its default, KLU and gear, and its clock starts a cycle before
+       the reset release (663 s to about 260 s at typical). The core grids are stepped transients, which
+       need no gmin stepping at each point (280 s to 51 s). ``core_thd`` and ``integ_overdrive`` take
+       longer steps.
+     - The CPU time that ``.ci/run`` prints.
+   * - R39
+     - The extracted core's offset spread seemed twice the schematic's.
+     - medium
+     - Thirty samples on each view at typical: sigma 7.73 nA on the schematic and 8.03 nA on the extracted core
+       (7.57 nA with another seed). The lvt pfet T copies set about two thirds of the variance and the
+       output fold about one third. The trim range at typical covers 3.8 sigma of the extracted view.
+     - ``make offset_spread``, outside CI, listed as ``offset_spread`` against the 6.5 nA budget.
+   * - R41
+     - READ followed OUT behind 2 us and HOLD behind 0.15 us, and the window was 47.5 us.
+     - medium
+     - Both comparator inputs behind 80 kOhm of res_high_po and 0.5 pF (0.035 to 0.054 us on READ and 0.036 to
+       0.091 us on HOLD with its switch, in reset). Sample and strobe both on falling edges, so the
+       window is 48 us in 315 cycles. In integrate mode HOLD's time constant reaches 0.141 us at slow.
+     - ``comp_offset`` (-0.105 to +0.095 nA, five samples, every corner), ``ota_loop`` (64.8 degrees, 1.66 us
+       at worst), ``logic_tb`` (2426 checks), ``logic_flow``.
+   * - R45
+     - After an overdrive to the top rail the offset read 0.84 nA falling to 0.40 nA.
+     - medium
+     - The leakage is the reset switch's lvt pfet, not the clamp: 863 pA at OUT = 1.745 V at typical, 916 pA,
+       64 pA and 7.3 nA at worst over the swing at typical, slow and fast. A split switch tied to VREF
+       moved the leak into VREF and was not kept. No fix is built.
+     - ``integ_rail_leak`` (outside CI), listed as ``rail_leakage``.

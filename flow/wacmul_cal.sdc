@@ -8,10 +8,13 @@ set_load 0.02 [all_outputs]
 
 # the analog side is given 200 ns of each 1000 ns cycle for the comparator's decision and for
 # the switches to settle, and -min 0 keeps every port's hold check
-set_input_delay -clock clk -max 200 [get_ports comp]
-set_input_delay -clock clk -min 0 [get_ports comp]
 set_output_delay -clock clk -max 200 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
+
+# the comparator is strobed on a falling edge and read on the next rising one, so its decision
+# is counted from the falling edge, a half-cycle path
+set_input_delay -clock clk -clock_fall -max 200 [get_ports comp]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports comp]
 
 # rst_n comes from the bias block's start-up, not from a clocked source. It is given the same
 # budget as comp so that its release is held to the recovery and removal checks.

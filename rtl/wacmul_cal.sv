@@ -46,14 +46,20 @@ module wacmul_cal (
     assign comp_unknown = (comp !== 1'b0) && (comp !== 1'b1);
     assign comp_bit = (comp === 1'b1);
 
-    // comp is read a full cycle after the strobe, so a slow decision never reaches a flop
+    // comp is read half a cycle after the strobe, which leaves the latch 500 ns to decide
     assign kept = comp_bit ? trim : (trim & ~(6'd1 << bit_index));
 
     // the sample stays closed half a cycle past the reset, so that it takes in the reset switch's
-    // injection and the OTA's recovery tail. The falling-edge flop makes a half-cycle path from int_rst.
+    // injection and the OTA's recovery tail. The strobe is taken on a falling edge as well, so that the
+    // window from sample to strobe is exactly 48 cycles. Both flops make half-cycle paths from the rising edge.
     always_ff @(negedge search_clk or negedge rst_n) begin
-        if (!rst_n) sample_tail <= 1'b1;
-        else        sample_tail <= int_rst;
+        if (!rst_n) begin
+            sample_tail <= 1'b1;
+            comp_clk    <= 1'b0;
+        end else begin
+            sample_tail <= int_rst;
+            comp_clk    <= (phase == STROBE);
+        end
     end
 
     assign sample = int_rst | sample_tail;
@@ -67,7 +73,6 @@ module wacmul_cal (
             zero         <= 1'b1;
             half         <= 1'b0;
             int_rst      <= 1'b1;
-            comp_clk     <= 1'b0;
             done         <= 1'b0;
             comp_invalid <= 1'b0;
         end else begin
@@ -93,16 +98,14 @@ module wacmul_cal (
 
                 INTEGRATE: begin
                     if (count == INTEGRATE_CYCLES) begin
-                        phase    <= STROBE;
-                        comp_clk <= 1'b1;
+                        phase <= STROBE;
                     end else begin
                         count <= count + 6'd1;
                     end
                 end
 
                 STROBE: begin
-                    comp_clk <= 1'b0;
-                    count    <= 6'd1;
+                    count <= 6'd1;
                     if (comp_unknown) comp_invalid <= 1'b1;
                     if (bit_index == 3'd0) begin
                         phase <= HANDOVER;
@@ -129,7 +132,6 @@ module wacmul_cal (
                     zero      <= 1'b1;
                     half      <= 1'b0;
                     int_rst   <= 1'b1;
-                    comp_clk  <= 1'b0;
                     done      <= 1'b0;
                 end
             endcase

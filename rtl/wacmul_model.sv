@@ -32,8 +32,8 @@ module wacmul_model #(
     output logic       comp_invalid
 );
 
-    // 47.5 us from sample to strobe turns a current at SUM into a voltage at the comparator
-    localparam real WINDOW_US = 47.5;
+    // 48 us from sample to strobe turns a current at SUM into a voltage at the comparator
+    localparam real WINDOW_US = 48.0;
     localparam real OFFSET_MV = READ_OFFSET_NA * WINDOW_US / CAP_PF;
 
     logic zero, half, int_rst, sample, comp_clk, comp;

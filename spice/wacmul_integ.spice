@@ -4,6 +4,10 @@
 .param integ_cap_w = 22.21
 .param integ_cap_l = 22.21
 
+* 0.5 pF for the hold and its twin on the read side
+.param hold_cap_w = 15.66
+.param hold_cap_l = 15.66
+
 .subckt wacmul_integ VDD VSS VREF SUM OUT RST SAMPLE HOLD IB
 Xota VDD VSS VREF SUM OUT IB wacmul_ota
 Xfeedback VDD VSS SUM OUT RST wacmul_integ_feedback
@@ -35,13 +39,14 @@ Xinvp rst_b RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 * reset-level sample for the comparator, closed while SAMPLE is high
 .subckt wacmul_integ_sample VDD VSS OUT SAMPLE HOLD
 
-* 150 kOhm keeps the hold capacitor off the OTA output while sampling
-* 100 kOhm let the hold current pull OUT 0.2 V past VREF on the way back from the rail at typical,
-* and 200 kOhm left the hold trailing OUT at slow
-Xres OUT track VSS sky130_fd_pr__res_high_po_0p35 L=142 mult=1
+* 80 kOhm and 0.5 pF, the same R-C as on READ, so that both comparator inputs lag OUT by under 0.1 us
+* with the switch and the chopping ripple reads alike at the sample and at the strobe.
+* 1 pF behind 150 kOhm, and 2 MOhm on READ, lagged by 0.15 and 2 us.
+Xres OUT track VSS sky130_fd_pr__res_high_po_0p35 L=71.4 mult=1
 
-* standard threshold for low leakage over the 47.5 us hold
-* W=2 is about 60 kOhm with the channel at VREF at slow, well inside the 3.5 us sample
+* standard threshold for low leakage over the 48 us hold
+* W=2 is about 60 kOhm with the channel at VREF at slow.
+* W=4 with a W=2 dummy left 2.4 mV of injection on HOLD at fast.
 Xsw track SAMPLE HOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
@@ -49,8 +54,8 @@ Xsw track SAMPLE HOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 Xdummy HOLD sample_b HOLD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
-* 1 pF, so 1 fC of injection is 1 mV and kickback moves it as much as the other input
-Xhold HOLD VSS sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
+* 0.5 pF, so 1 fC of injection is 2 mV (0.04 nA), and kickback moves it as much as the other input
+Xhold HOLD VSS sky130_fd_pr__cap_mim_m3_1 W={hold_cap_w} L={hold_cap_l} MF=1
 
 * sample_b, minimum inverter for the dummy gate
 Xinvn sample_b SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
@@ -60,24 +65,13 @@ Xinvp sample_b SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 
 .ends
 
-* twin of the hold capacitor ahead of the comparator's other input, so that kickback meets equal impedances
+* twin of the hold R-C ahead of the comparator's other input, so that kickback meets equal impedances
 .subckt wacmul_integ_match VSS OUT READ
 
-* ten 200 kOhm units, 2 MOhm in all
-* a 1 pF load that followed OUT through 100 kOhm added 1.8 us to the settling from the rail at slow,
-* and the 2 us time constant is still short against the 51 us from reset to strobe
-Xres1 OUT chain1 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres2 chain1 chain2 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres3 chain2 chain3 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres4 chain3 chain4 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres5 chain4 chain5 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres6 chain5 chain6 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres7 chain6 chain7 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres8 chain7 chain8 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres9 chain8 chain9 VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
-Xres10 chain9 READ VSS sky130_fd_pr__res_high_po_0p35 L=190 mult=1
+* 80 kOhm, as on HOLD
+Xres OUT READ VSS sky130_fd_pr__res_high_po_0p35 L=71.4 mult=1
 
-* 1 pF, as on HOLD
-Xcap READ VSS sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
+* 0.5 pF, as on HOLD
+Xcap READ VSS sky130_fd_pr__cap_mim_m3_1 W={hold_cap_w} L={hold_cap_l} MF=1
 
 .ends

@@ -1,4 +1,5 @@
 """Known-answer tests of the core_dc bench's fit: its control lines run on an ideal product."""
+import math
 import os
 import sys
 import unittest
@@ -56,6 +57,16 @@ class KnownProduct(unittest.TestCase):
         self.assertNotIn("linearity_pct", figures)
         self.assertNotIn("k_norm", figures)
         self.assertIn("rror", output)
+
+    def test_settling(self):
+        figures, output, code = run_toy()
+        self.assertLess(figures["settle_pa"], 1.0)
+        # a 0.2 us lag on IN1 against 1 us steps, with feedthrough alone: each 25 nA step of IN1 moves
+        # the output by 1.25 nA, and after the 0.1 us ramp the two samples, 0.55 and 0.8 us after it,
+        # still differ by 1.25 nA * 2 * (1 - exp(-0.5)) * (exp(-2.75) - exp(-4))
+        figures, output, code = run_toy({"lag": "0.2p", "k": 0, "c": 0})
+        expected = 1250 * 2 * (1 - math.exp(-0.5)) * (math.exp(-2.75) - math.exp(-4))
+        self.assertAlmostEqual(figures["settle_pa"], expected, delta=8)
 
 
 

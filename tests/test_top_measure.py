@@ -58,6 +58,14 @@ def synthetic_run(cap=1.12e-12, untrimmed=-7e-9, offset=0.8e-9, pilot_in=5.5e-9,
     return data
 
 
+# 0.36 uW of logic at 1.8 V is 0.2 uA
+LOGIC_WATTS = 0.36e-6
+
+
+def measure(data, logic_watts=LOGIC_WATTS):
+    return top.measure(data, logic_watts)
+
+
 def write_run(folder, data):
     with open(os.path.join(folder, "top.dat"), "w") as handle:
         handle.write(" ".join(top.COLUMNS) + "\n")
@@ -73,7 +81,7 @@ def run_script(folder):
 
 class KnownAnswer(unittest.TestCase):
     def test_figures(self):
-        figures = top.measure(synthetic_run())
+        figures = measure(synthetic_run())
         self.assertAlmostEqual(figures["cap_pf"], 1.12, places=3)
         self.assertAlmostEqual(figures["offset_na"], 0.8, places=2)
         self.assertAlmostEqual(figures["offset_signed_na"], 0.8, places=2)
@@ -85,61 +93,99 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(figures["trim_code"], 45)
         self.assertEqual(figures["trial_code"], 32)
         self.assertAlmostEqual(figures["idd_analog_ua"], 8.0, places=3)
-        self.assertAlmostEqual(figures["idd_ua"], 8.207, places=3)
+        self.assertAlmostEqual(figures["idd_logic_ua"], 0.2, places=4)
+        self.assertAlmostEqual(figures["idd_ua"], 8.2, places=4)
+
+    def test_logic_power_scales_the_supply_figure(self):
+        figures = measure(synthetic_run(), 2 * LOGIC_WATTS)
+        self.assertAlmostEqual(figures["idd_ua"], 8.4, places=4)
         self.assertAlmostEqual(figures["shunt1_na"], 0.2, places=3)
         self.assertAlmostEqual(figures["shunt2_na"], -0.1, places=3)
 
     def test_negative_offset_keeps_its_sign(self):
-        figures = top.measure(synthetic_run(offset=-1.3e-9))
+        figures = measure(synthetic_run(offset=-1.3e-9))
         self.assertAlmostEqual(figures["offset_signed_na"], -1.3, places=2)
         self.assertAlmostEqual(figures["offset_na"], 1.3, places=2)
 
     def test_capacitance_at_the_corner_is_used(self):
-        slow = top.measure(synthetic_run(cap=1.12e-12, offset=1.0e-9))
-        fast = top.measure(synthetic_run(cap=0.88e-12, offset=1.0e-9))
+        slow = measure(synthetic_run(cap=1.12e-12, offset=1.0e-9))
+        fast = measure(synthetic_run(cap=0.88e-12, offset=1.0e-9))
         self.assertAlmostEqual(slow["offset_na"], 1.0, places=2)
         self.assertAlmostEqual(fast["offset_na"], 1.0, places=2)
         self.assertAlmostEqual(fast["cap_pf"], 0.88, places=3)
 
     def test_worst_pilot_window_in_both_orders(self):
-        first = top.measure(synthetic_run(pilot_in=6.0e-9, pilot_anti=-4.5e-9))
-        second = top.measure(synthetic_run(pilot_in=5.5e-9, pilot_anti=-6.0e-9))
+        first = measure(synthetic_run(pilot_in=6.0e-9, pilot_anti=-4.5e-9))
+        second = measure(synthetic_run(pilot_in=5.5e-9, pilot_anti=-6.0e-9))
         self.assertAlmostEqual(first["pilot_error_pct"], 4.0, places=1)
         self.assertAlmostEqual(second["pilot_error_pct"], 4.0, places=1)
 
     def test_offset_with_the_pilot_on(self):
-        figures = top.measure(synthetic_run(offset=0.2e-9, pilot_in=6.0e-9, pilot_anti=-4.0e-9))
+        figures = measure(synthetic_run(offset=0.2e-9, pilot_in=6.0e-9, pilot_anti=-4.0e-9))
         self.assertAlmostEqual(figures["pilot_offset_signed_na"], 0.8, places=2)
         self.assertAlmostEqual(figures["pilot_offset_na"], 0.8, places=2)
 
     def test_negative_offset_with_the_pilot_on(self):
-        figures = top.measure(synthetic_run(offset=-0.2e-9, pilot_in=4.0e-9, pilot_anti=-6.0e-9))
+        figures = measure(synthetic_run(offset=-0.2e-9, pilot_in=4.0e-9, pilot_anti=-6.0e-9))
         self.assertAlmostEqual(figures["pilot_offset_signed_na"], -0.8, places=2)
         self.assertAlmostEqual(figures["pilot_offset_na"], 0.8, places=2)
 
     def test_swapped_pilot_sign_fails_the_row(self):
-        figures = top.measure(synthetic_run(pilot_in=-5.0e-9, pilot_anti=5.0e-9))
+        figures = measure(synthetic_run(pilot_in=-5.0e-9, pilot_anti=5.0e-9))
         self.assertAlmostEqual(figures["pilot_error_pct"], 40.0, places=1)
 
     def test_untrimmed_offset_read_before_the_output_clips(self):
         data = synthetic_run(untrimmed=-30e-9)
         data["v(out)"] = numpy.clip(data["v(out)"], 0.05, VDD - 0.05)
-        figures = top.measure(data)
+        figures = measure(data)
         self.assertAlmostEqual(figures["offset_untrimmed_na"], -30.0, places=1)
 
     def test_late_done_counts_more_cycles(self):
-        figures = top.measure(synthetic_run(done=376.5e-6))
+        figures = measure(synthetic_run(done=376.5e-6))
         self.assertEqual(figures["cal_cycles"], 317)
+
+
+POWER_REPORT = """Annotated 629 pin activities.
+vcd           629
+unannotated     0
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           2.8092e-08 0.0000e+00 3.1331e-10 2.8406e-08   7.5%
+Clock                2.4524e-07 1.0524e-07 3.0312e-10 3.5078e-07  92.4%
+----------------------------------------------------------------
+Total                2.7333e-07 1.0524e-07 1.0125e-09 3.7959e-07 100.0%
+"""
+
+
+class LogicPower(unittest.TestCase):
+    def test_annotated_pins(self):
+        self.assertEqual(top.annotated_pins(POWER_REPORT), 629)
+
+    def test_report_without_annotation_fails(self):
+        with self.assertRaises(top.MeasurementError):
+            top.annotated_pins(POWER_REPORT.replace("vcd           629", "vcd"))
+
+    def test_missing_activity_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(top.MeasurementError):
+                top.logic_power(folder)
+
+    def test_empty_activity_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            open(os.path.join(folder, top.LOGIC_VCD), "w").close()
+            with self.assertRaises(top.MeasurementError):
+                top.logic_power(folder)
 
 
 class BadInput(unittest.TestCase):
     def test_saturated_output_cannot_be_read(self):
         with self.assertRaises(top.MeasurementError):
-            top.measure(synthetic_run(quiet_drift=-0.7))
+            measure(synthetic_run(quiet_drift=-0.7))
 
     def test_calibration_that_never_ends(self):
         with self.assertRaises(top.MeasurementError):
-            top.measure(synthetic_run(done=600e-6))
+            measure(synthetic_run(done=600e-6))
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -170,13 +216,13 @@ class BadInput(unittest.TestCase):
             result = run_script(folder)
         self.assertNotEqual(result.returncode, 0)
 
-    def test_good_file_passes_through_the_script(self):
+    def test_good_file_without_logic_activity_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, synthetic_run())
             result = run_script(folder)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("offset_na = 0.8", result.stdout)
-        self.assertIn("cal_cycles = 315", result.stdout)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("logic activity", result.stderr)
+        self.assertEqual(result.stdout, "")
 
 
 if __name__ == "__main__":

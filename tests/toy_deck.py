@@ -16,8 +16,9 @@ def control_lines(bench):
     return text[start + 1:end + len("\n.endc") + 1]
 
 
-def run(toy_path, bench, params=None, drop=None):
-    """Returns (figures, ngspice output, exit code); params set .param values, drop removes lines by prefix."""
+def run(toy_path, bench, params=None, drop=None, control=None):
+    """Returns (figures, ngspice output, exit code); params set .param values, drop removes lines by prefix,
+    and control, where given, stands for the bench's whole control section."""
     with open(toy_path) as handle:
         toy = handle.read()
     for name, value in (params or {}).items():
@@ -27,7 +28,7 @@ def run(toy_path, bench, params=None, drop=None):
     with tempfile.TemporaryDirectory() as folder:
         deck = os.path.join(folder, "toy.sp")
         with open(deck, "w") as handle:
-            handle.write(toy + "\n" + control_lines(bench) + ".end\n")
+            handle.write(toy + "\n" + (control or control_lines(bench)) + ".end\n")
         result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
                                 cwd=folder, timeout=120)
     output = result.stdout + result.stderr

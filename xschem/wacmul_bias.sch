@@ -18,10 +18,11 @@ T {output mirrors} 3260 -220 0 0 0.35 0.35 {}
 T {vgs over a resistor, ctat} 0 1180 0 0 0.35 0.35 {}
 T {dac reference} 1180 1180 0 0 0.35 0.35 {}
 T {vref divider} 1740 1180 0 0 0.35 0.35 {}
-T {w = 0.42 at l = 20 takes a negative pclm at ss,} 1740 1215 0 0 0.15 0.15 {}
-T {so the pair sits in a bin with a fixed pclm} 1740 1230 0 0 0.15 0.15 {}
+T {lvt, because a standard pair at vdd/2 carried 0.1 nA at slow and} 1740 1215 0 0 0.15 0.15 {}
+T {left vref a 50 us time constant; two in series per half keep fast near 0.1 uA} 1740 1230 0 0 0.15 0.15 {}
 T {vref buffer} 2120 1180 0 0 0.35 0.35 {}
-T {copy of m16, 2 nA at typical, flows without the loop} 90 28 0 0 0.15 0.15 {}
+T {copy of the upper divider half, flows without the loop,} 150 40 0 0 0.15 0.15 {}
+T {11 nA at slow, 45 nA at typical, 107 nA at fast} 150 55 0 0 0.15 0.15 {}
 T {w/l of m1, lvt to hold stop down at ff with high resistors} 0 385 0 0 0.15 0.15 {}
 T {discharge of x, lvt so that stop trips it early} 290 328 0 0 0.15 0.15 {}
 T {four units, raise x soon after the loop runs} 500 80 0 0 0.15 0.15 {}
@@ -44,8 +45,8 @@ T {ctat diode, four units} 520 1475 0 0 0.15 0.15 {}
 T {vgs over r, ctat} 230 1870 0 0 0.15 0.15 {}
 T {ctat share} 1270 1428 0 0 0.15 0.15 {}
 T {ptat share, 1.24 units} 1410 1428 0 0 0.15 0.15 {}
-T {half of vdd, source-tied well, 2 to 25 nA} 1830 1428 0 0 0.15 0.15 {}
-T {same as m16 so vdiv = vdd/2} 1830 1632 0 0 0.15 0.15 {}
+T {upper half, well on vdd, 11 to 107 nA} 1880 1445 0 0 0.15 0.15 {}
+T {lower half, same pair with its well on vdiv, so vdiv = vdd/2} 1880 1660 0 0 0.15 0.15 {}
 T {mirror load} 2140 1440 0 0 0.15 0.15 {}
 T {mirror load} 2470 1428 0 0 0.15 0.15 {}
 T {input pair, weak inversion} 2100 1772 0 0 0.15 0.15 {}
@@ -85,7 +86,9 @@ N 60 1320 200 1320 {lab=pg}
 N 200 1320 1360 1320 {lab=pg}
 N 80 0 80 -30 {lab=VDD}
 N 80 -30 80 -50 {lab=VDD}
-N 80 30 80 200 {lab=stop}
+N 80 30 80 70 {lab=rs_mid}
+N 80 100 140 100 {lab=VDD}
+N 80 130 80 200 {lab=stop}
 N 80 200 80 270 {lab=stop}
 N 80 200 240 200 {lab=stop}
 N 240 200 240 300 {lab=stop}
@@ -467,19 +470,24 @@ N 1260 1500 1400 1500 {lab=IB_DAC}
 N 1400 1500 1540 1500 {lab=IB_DAC}
 N 1820 1400 1820 1370 {lab=VDD}
 N 1820 1370 1820 1350 {lab=VDD}
-N 1780 1400 1780 1460 {lab=vdiv}
-N 1780 1460 1820 1460 {lab=vdiv}
-N 1820 1430 1820 1460 {lab=vdiv}
-N 1820 1460 1820 1520 {lab=vdiv}
-N 1820 1520 1820 1570 {lab=vdiv}
-N 1820 1600 1820 1570 {lab=vdiv}
-N 1780 1600 1780 1660 {lab=VSS}
-N 1780 1660 1820 1660 {lab=VSS}
-N 1820 1630 1820 1660 {lab=VSS}
-N 1820 1660 1820 1680 {lab=VSS}
-N 1820 1520 1940 1520 {lab=vdiv}
-N 1940 1520 2140 1520 {lab=vdiv}
-N 2140 1520 2140 1700 {lab=vdiv}
+N 1820 1430 1820 1470 {lab=div_upper}
+N 1820 1500 1860 1500 {lab=VDD}
+N 1780 1400 1780 1560 {lab=vdiv}
+N 1780 1560 1820 1560 {lab=vdiv}
+N 1820 1530 1820 1560 {lab=vdiv}
+N 1820 1560 1820 1590 {lab=vdiv}
+N 1820 1620 1820 1590 {lab=vdiv}
+N 1820 1650 1820 1670 {lab=div_lower}
+N 1820 1700 1860 1700 {lab=vdiv}
+N 1860 1700 1860 1590 {lab=vdiv}
+N 1860 1590 1820 1590 {lab=vdiv}
+N 1780 1620 1780 1760 {lab=VSS}
+N 1780 1760 1820 1760 {lab=VSS}
+N 1820 1730 1820 1760 {lab=VSS}
+N 1820 1760 1820 1780 {lab=VSS}
+N 1820 1560 1940 1560 {lab=vdiv}
+N 1940 1560 2140 1560 {lab=vdiv}
+N 2140 1560 2140 1700 {lab=vdiv}
 N 2140 1700 2180 1700 {lab=vdiv}
 N 2220 1400 2220 1370 {lab=VDD}
 N 2220 1370 2220 1350 {lab=VDD}
@@ -551,7 +559,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M6_3 W=1.5 L=12 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 0 0 0 {name=M6_4 W=1.5 L=12 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 300 0 1 {name=M7 W=0.6 L=20 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 300 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=M23 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 0 0 0 {name=M23_1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 100 0 0 {name=M23_2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 300 0 0 {name=M24 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 300 0 0 {name=M25 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=M8_1 W=1.5 L=12 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -613,8 +622,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2180 0 0 {name=R41 W=0.35 L=91 model=
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2260 0 0 {name=R42 W=0.35 L=91 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1400 0 0 {name=M14 W=1.86 L=12 nf=1 mult=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3 nrd=0.1559 nrs=0.1559 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1400 0 0 {name=M15_1 W=1.5 L=12 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=M16 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=M17 W=0.75 L=20 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1400 0 0 {name=M16_1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=M16_2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1620 0 0 {name=M17_1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1700 0 0 {name=M17_2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1900 0 0 {name=M18_1 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 1900 0 0 {name=M18_2 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1700 0 0 {name=M19 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -635,6 +646,8 @@ C {lab_wire.sym} 1200 -80 0 0 {name=l1 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 60 1320 0 0 {name=l79 lab=pg}
 C {lab_pin.sym} 80 -50 2 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 40 0 0 0 {name=l3 lab=vdiv}
+C {lab_pin.sym} 40 100 0 0 {name=l81 lab=vdiv}
+C {lab_pin.sym} 140 100 2 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 40 300 0 0 {name=l4 lab=ng}
 C {lab_pin.sym} 80 350 2 0 {name=l5 lab=VSS}
 C {lab_pin.sym} 280 350 2 0 {name=l6 lab=VSS}
@@ -699,8 +712,9 @@ C {lab_pin.sym} 1000 2410 2 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1260 1350 2 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1400 1350 2 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1820 1350 2 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 1820 1680 2 0 {name=l68 lab=VSS}
-C {lab_wire.sym} 1940 1520 0 0 {name=l69 sig_type=std_logic lab=vdiv}
+C {lab_pin.sym} 1820 1780 2 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 1860 1500 2 0 {name=l83 lab=VDD}
+C {lab_wire.sym} 1940 1560 0 0 {name=l69 sig_type=std_logic lab=vdiv}
 C {lab_pin.sym} 2220 1350 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 2460 1350 2 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 2230 1740 2 0 {name=l72 lab=VSS}

@@ -19,7 +19,7 @@ C {ipin.sym} 600 20 0 0 {name=p5 lab=ZERO}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=IB}
 C {opin.sym} 1600 40 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MIB1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {terminates IB, 80 um2 in strong inversion} -170 90 0 0 0.15 0.15 {}
+T {terminates IB, 80 um2 for matching, moderate inversion at slow} -170 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} -180 100 2 0 {name=l1 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 180 0 0 {name=MIB2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 180 2 0 {name=l2 lab=VSS}

@@ -55,7 +55,7 @@ T {cascode, sets the drain level of the copies} 30 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 240 2 0 {name=l12 lab=VSS}
 C {lab_pin.sym} -20 240 0 0 {name=l13 lab=VCN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNI W=6 L=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {standard vt, copies within 1.5 %, swing under 40 mV} 30 330 0 0 0.15 0.15 {}
+T {standard vt, copies within 1.5 %, swing 39.3 mV at slow, 42.5 mV worst under mismatch} 30 330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 320 2 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 350 2 0 {name=l15 lab=VSS}
 N 20 270 20 290 {lab=ni}

@@ -34,3 +34,28 @@ Bcode VSS OUT I = 1e-9 * (toy_lsb * ((v(B5) > 0.9 ? 32 : 0) + (v(B4) > 0.9 ? 16 
 + + (v(B2) > 0.9 ? 4 : 0) + (v(B1) > 0.9 ? 2 : 0) + (v(B0) > 0.9 ? 1 : 0) - 32 + (v(HALF) > 0.9 ? toy_half : 0))
 + + toy_dac_zero)
 .ends
+
+* integrator held in reset: an ideal follower and resistive switches
+.subckt wacmul_ota VDD VSS INP INN OUT IB
+E1 OUT VSS INP VSS 1
+.ends
+
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+R1 d s 1meg
+.ends
+
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+R1 d s 1meg
+.ends
+
+.subckt sky130_fd_pr__pfet_01v8 d g s b W=1 L=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+R1 d s 1meg
+.ends
+
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 W=1 L=1 MF=1
+C1 c0 c1 1p
+.ends
+
+.subckt sky130_fd_pr__res_high_po_0p35 p n b L=1 mult=1
+R1 p n 100k
+.ends

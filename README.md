@@ -20,52 +20,55 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners and mismatch samples, the pins, the trim range per corner, the noise estimate and the curves. The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are schematics, so signoff prints those rows "on the schematic". Figures come from the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-24 at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given.
+The datasheet, `doc/datasheet.md`, gives the pins, the trim range per corner, the noise estimate and the curves. The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are schematics, so signoff prints every row of `signoff/wacmul.toml` "on the schematic" even where the core in it is extracted. The figures below come from the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of the commit that added the gate-level logic's input rule), which ran `signoff run` on both configurations at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given. The bias block's devices changed in that run, and the kit draws mismatch per device in the order of the netlist, so the samples are other draws than those of earlier runs.
 
 | row | limit | worst | where | view | run |
 |---|---|---|---|---|---|
 | linearity error | ≤ 3 %FS | 1.75 %FS | slow | extracted core | core_dc |
-| linearity error, core alone | ≤ 3 %FS | 1.75 %FS | slow | extracted core | core_alone, `signoff run signoff/wacmul_core.toml` |
+| linearity error, core alone | ≤ 3 %FS | 1.74 %FS | slow | extracted core | core_alone, `signoff run signoff/wacmul_core.toml` |
 | gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.767 to 1.243 | fast, slow | extracted core | core_dc |
-| THD | ≤ 3 % (1.5 % typical, stretch) | 1.11 % (0.83 % typical) | slow | extracted core | core_thd |
+| THD | ≤ 3 % (1.5 % typical, stretch) | 1.12 % (0.83 % typical) | slow | extracted core | core_thd |
 | bandwidth, slow at 70 C | ≥ 200 kHz | 348 kHz | slow | extracted core | core_ac |
-| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.44 nA (0.44 nA typical) | fast | extracted core | top |
-| offset before trim | reported | −10.3 to +1.5 nA | every corner | extracted core | top |
+| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.58 nA (0.41 nA typical) | fast | extracted core | top |
+| offset before trim | reported | −17.6 to +9.1 nA | fast, slow | extracted core | top |
 | calibration | ≤ 320 cycles | 315 cycles | every sample | extracted core | top |
-| pilot error, typical | ≤ 6 %FS | 0.83 %FS | typical | extracted core | top |
-| pilot error | ≤ 13 %FS | 6.17 %FS | slow | extracted core | top |
-| supply current, typical, logic included | ≤ 12 uA | 8.47 uA | typical | extracted core, logic from the flow | top, logic_flow |
-| integrator phase margin | ≥ 55° | 75.8° | fast | schematic | ota_loop |
-| bias start-up | ≤ 50 us | 18.6 us | slow | schematic | bias_start |
-| model against the transistors, DC product | ≤ 3 %FS | 0.094 %FS | slow | model and extracted core | model_dc |
-| logic bench | 0 failures, ≥ 64 checks | 0 failures, 1790 checks | | RTL and model | logic_tb |
+| pilot error, typical | ≤ 6 %FS | 0.84 %FS | typical | extracted core | top |
+| pilot error | ≤ 13 %FS | 6.18 %FS | slow | extracted core | top |
+| supply current, typical, logic included | ≤ 12 uA | 8.56 uA | typical | extracted core, routed logic's power from the run's activity | top |
+| integrator phase margin | ≥ 55° | 64.8° | fast | schematic | ota_loop |
+| bias start-up | ≤ 50 us | 22.4 us | slow | schematic | bias_start |
+| model against the transistors, DC product | ≤ 3 %FS | 0.100 %FS | slow | model and extracted core | model_dc |
+| logic bench | 0 failures, ≥ 64 checks | 0 failures, 2426 checks | | RTL and model | logic_tb |
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic_reset |
-| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 296.7 ns, 0.215 ns | ss 1.60 V 100 C, ff 1.95 V −40 C | routed logic | logic_flow |
+| route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 296.7 ns, 0.299 ns | ss 1.60 V 100 C, ff 1.95 V −40 C | routed logic | logic_flow |
+
+The supply figure is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the flow in d_cosim, in the kit's functional cell models, and `top` reads OpenSTA's power of that netlist, with its parasitics and the activity that the run dumped after DONE, at the typical Liberty corner.
 
 Rows of the project's own:
 
 | row | limit | worst | where | run |
 |---|---|---|---|---|
-| offset with the pilot reference on | ≤ 0.5 nA | 0.90 nA, not met in 4 of 15 samples | slow | top, extracted core |
-| offset after a 0 to 70 C warm-up, and back | ≤ 1.5 nA | 0.65 nA | slow | cal_warmup |
-| read-path offset at SUM, with mismatch | ±0.3 nA | −0.085 nA | typical, slow | comp_offset |
-| gain under mismatch | 0.65 to 1.35 | 0.718 to 1.274 | fast, slow | core_dc, extracted core |
-| linearity under mismatch (stretch) | ≤ 3 %FS | 37.0 %FS, not met | slow | core_dc, extracted core |
-| THD under mismatch (stretch) | ≤ 3 % | 4.41 %, not met | slow | core_thd, extracted core |
+| offset with the pilot reference on | ≤ 0.5 nA | 1.20 nA, not met | slow | top, extracted core |
+| offset change after a 10% supply step | ≤ 0.5 nA | 1.01 nA, not met | slow | supply_step, extracted core |
+| read-path offset at SUM, with mismatch | ±0.3 nA | +0.105 nA | slow | comp_offset |
+| gain under mismatch | 0.65 to 1.35 | 0.697 to 1.307 | fast, slow | core_dc, extracted core |
+| linearity under mismatch (stretch) | ≤ 3 %FS | 22.5 %FS, not met | slow | core_dc, extracted core |
+| THD under mismatch (stretch) | ≤ 3 % | 2.47 % | slow | core_thd, extracted core |
 | product peaking | ≤ 1 dB | 0.25 dB | typical | core_ac, extracted core |
 | bias-loop pole against the signal path's | ≥ 0.5 | 0.956 | slow | bias_loop, extracted core |
-| trim DAC DNL, with mismatch | ≤ 0.3 LSB | 0.18 LSB | slow | dac_dc |
-| HALF step, with mismatch | 0.45 to 0.55 LSB | 0.492 to 0.518 LSB | slow | dac_dc |
-| bias restart after a dip or a stopped loop | ≤ 50 us | 35.2 us | slow | bias_restart |
-| integrator recovery after 40 us of overdrive | ≤ 5 us | 2.89 us | slow | integ_overdrive |
-| clamp leakage into SUM | ≤ 10 pA | 0.86 pA | fast | integ_overdrive |
-| integrator settling inside the reset | ≤ 2.5 us | 1.64 us | slow | ota_loop |
+| trim DAC DNL, with mismatch | ≤ 0.3 LSB | 0.21 LSB | slow | dac_dc |
+| HALF step, with mismatch | 0.45 to 0.55 LSB | 0.495 to 0.528 LSB | slow | dac_dc |
+| bias restart after a dip or a stopped loop | ≤ 50 us | 20.4 us | slow | bias_restart |
+| VREF settled to 1 mV after start-up | ≤ 50 us | 23.4 us | slow | bias_start |
+| integrator recovery after 40 us of overdrive | ≤ 5 us | 2.86 us | slow | integ_overdrive |
+| clamp leakage into SUM at the ends of the used swing | ≤ 10 pA | 0.86 pA | fast | integ_overdrive |
+| integrator settling inside the reset | ≤ 2.5 us | 1.66 us | slow | ota_loop |
 
-The offset with the pilot reference on is the one row that is not met. Its three recorded attempts are in `doc/attempts/`, and `signoff/wacmul.toml` names them as out of reach. Linearity and THD under mismatch are stretch rows. The real-number model's long records (calibration over 200 seeds at each corner, and milliseconds of pilot detection in a closed bias loop) are in `doc/model_records.md`. `doc/design_notes.md` keeps the failures met on the way and the crossing-corner table, and `doc/design_review.rst` the review findings with the run that covers each.
+The offset with the pilot reference on and the offset change after a supply step are not met. The first waits for the chopped core: the experiment on the schematic (`make experiments`, slow and fast, five samples) reads at most 0.097 nA with the four-state double chop. The second is set by the core's uncascoded output fold and output reference, whose drains follow SUM at VREF, and no fix is built. Linearity and THD under mismatch are stretch rows. Near the top rail, after an overdrive, the reset switch leaks up to 0.9 nA into SUM at typical (`integ_rail_leak`, outside CI), which the clamp-leakage row, read at the ends of the used swing, does not see. The real-number model's long records are in `doc/model_records.md`, the failures met on the way in `doc/design_notes.md`, and the review findings with the run that covers each in `doc/design_review.rst`.
 
-### Release check
+### CI and release check
 
-`signoff run --release` was run once on each configuration on 2026-12-24, and it reproduced every figure above. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN: 29 of its 30 rows pass, the three planted faults are caught, and the one open row is the offset with the pilot reference on, 0.90 nA at slow against 0.5 nA in 4 of 15 samples. It stands as out of reach with its three attempts (copies matched by size, larger input devices that put the input pole below 1 MHz, and a rotation of squarers 2 and 3 that is estimated to leave 0.04 nA but needs switches, logic and a new layout that are not built). The stretch rows for linearity and THD under mismatch are printed as missed, 37.0 %FS and 4.41 %. So wacmul is not signed off, and `signoff/pending` lists these three items.
+The CI run above took 1696 s of wall time and 11,679 s (194 minutes) of CPU time on eight cores. That is more than the 150 minutes within which a machine with two cores finishes inside CI's limit. Most of it is the eighteen whole-circuit runs of `top`, which take about 4 to 6 minutes each. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN, with 29 of its 31 items met, the three planted faults caught, and the two open rows above listed in `signoff/pending`. No row stands as out of reach. `signoff run --release` was not run on this state, which has open rows, so wacmul is not signed off.
 
 ## Blocks
 
@@ -87,7 +90,7 @@ Every leaf schematic is drawn with wires and titled sections, and the core's lay
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml` and, for the drawn core, `signoff/wacmul_core.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`, and for the calibration logic Yosys, OpenROAD and the OpenROAD-flow-scripts under `$FLOW_HOME`. The datasheet's plots need Matplotlib (`PLOT_PYTHON`, the system's Python 3 by default) and `rsvg-convert` (Debian's librsvg2-bin), which CI does not use.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every bench against the specification's limits in `signoff/wacmul.limits.toml` and, for the drawn core, `signoff/wacmul_core.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It also needs xschem, ngspice with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy, GNU Make and the sky130A kit under `$PDK_ROOT`, and for the calibration logic Yosys, OpenROAD, OpenSTA (`sta`) and the OpenROAD-flow-scripts under `$FLOW_HOME`. `make all` runs the flow, because the whole-circuit bench simulates the routed gate netlist in d_cosim and reads its power with OpenSTA. The datasheet's plots need Matplotlib (`PLOT_PYTHON`, the system's Python 3 by default) and `rsvg-convert` (Debian's librsvg2-bin), which CI does not use.
 
 ## Commands
 
@@ -99,7 +102,7 @@ The tests (measurement and logic tests, then `signoff run` whole on the drawn co
 
     make check
 
-One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took about two minutes on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The layout and its picture:
+One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took 258 s on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The layout and its picture:
 
     make layout layout_png
 
@@ -123,6 +126,10 @@ The datasheet's curves from runs of the sign-off benches, and the schematics dra
 
     make plots schematic_pngs
 
-The core variants under mismatch that the design notes quote (rotations of the squarers' roles and a sampled canceller, at typical on the schematic, about 15 minutes):
+The core variants under mismatch that the design notes quote (rotations of the squarers' roles and a sampled canceller at typical, and the chopping schemes at slow and fast with five samples, on the schematic, about 80 minutes):
 
     make experiments
+
+The core's offset at zero input over thirty mismatch samples at typical, on the schematic and on the extracted core (`doc/design_notes.md`):
+
+    make offset_spread

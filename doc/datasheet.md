@@ -1,6 +1,6 @@
 # wacmul datasheet
 
-wacmul is a four-quadrant current-mode multiplier in SKY130 that calibrates its own output offset at power-up. It is the synchronous pilot-tone detector of a laser driver's bias loop: it multiplies the pilot band of the monitor photodiode's current (IN1) by a pilot reference current (IN2) and integrates the product on a 1 pF capacitor. The product is k·I1·I2 with k = 1/(2·IB) and IB = 200 nA, so ±100 nA on both inputs gives a full-scale product of 25 nA. A 6-bit successive-approximation search of a trim current leaves at most 0.44 nA of offset over every corner and mismatch sample simulated. The whole IP draws 8.5 uA at typical.
+wacmul is a four-quadrant current-mode multiplier in SKY130 that calibrates its own output offset at power-up. It is the synchronous pilot-tone detector of a laser driver's bias loop: it multiplies the pilot band of the monitor photodiode's current (IN1) by a pilot reference current (IN2) and integrates the product on a 1 pF capacitor. The product is k·I1·I2 with k = 1/(2·IB) and IB = 200 nA, so ±100 nA on both inputs gives a full-scale product of 25 nA. A 6-bit successive-approximation search of a trim current leaves at most 0.58 nA of offset over every corner and mismatch sample of the sign-off run. The whole IP draws 8.6 uA at typical, logic included.
 
 The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inversion, with Iout = g(I1 + I2) − g(I1) − g(I2). Each loop feeds its own bias back from its loop sum (Ib = IB − T/2), which makes the square exact for exponential devices. Around it sit a beta-multiplier bias on res_high_po, a two-stage Miller OTA integrator with a clamp and a held reset level, a 6-bit offset-binary trim DAC, a StrongARM comparator and the calibration logic.
 
@@ -48,52 +48,55 @@ The inputs sit at VIN, which is 0.531 V at typical, 0.559 V at slow and 0.496 V 
 
 ## Performance
 
+The figures come from the CI run of 2026-12-24 (`signoff run` on both configurations, five fixed-seed samples at each corner where matching matters). The bias block's devices changed in that run, and the kit draws mismatch in the order of the netlist, so the samples are other draws than those of earlier runs.
+
 | row | limit | min | typ | max | view | run |
 |---|---|---|---|---|---|---|
 | linearity error from the best-fit k·I1·I2 | ≤ 3 %FS | 0.70 | 1.07 | 1.75 | extracted core | core_dc |
-| linearity error, core alone with IB from a bench source | ≤ 3 %FS | 0.98 | 1.06 | 1.75 | extracted core | core_alone |
+| linearity error, core alone with IB from a bench source | ≤ 3 %FS | 0.98 | 1.05 | 1.74 | extracted core | core_alone |
 | gain k, times 400 nA | 0.65 to 1.35 | 0.767 | 1.000 | 1.243 | extracted core | core_dc |
-| THD, 100 nA at 20 kHz on IN1, 100 nA on IN2 | ≤ 3 % (1.5 % typical, stretch) | 0.69 | 0.83 | 1.11 | extracted core | core_thd |
+| THD, 100 nA at 20 kHz on IN1, 100 nA on IN2 | ≤ 3 % (1.5 % typical, stretch) | 0.69 | 0.83 | 1.12 | extracted core | core_thd |
 | bandwidth of the product at slow and 70 C | ≥ 200 kHz | | | 348 | extracted core | core_ac |
-| offset after calibration, magnitude | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.016 | 0.153 | 0.440 | extracted core | top |
-| offset before trim (reported) | | −10.3 | −0.35 | 1.50 | extracted core | top |
+| offset after calibration, magnitude | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.040 | | 0.583 | extracted core | top |
+| offset before trim (reported) | | −17.6 | | 9.1 | extracted core | top |
 | calibration | ≤ 320 cycles | 315 | 315 | 315 | extracted core | top |
-| pilot detection error, typical | ≤ 6 %FS | | 0.83 | | extracted core | top |
-| pilot detection error | ≤ 13 %FS | 0.83 | 0.83 | 6.17 | extracted core | top |
-| supply current in operation, logic included | ≤ 12 uA at typical | 6.95 | 8.47 | 10.94 | extracted core, logic from the flow | top, logic_flow |
-| integrator phase margin, worse of integrate and reset | ≥ 55° | 75.8 | 77.8 | 78.0 | schematic | ota_loop |
-| bias start-up to 2% | ≤ 50 us | 15.0 | 16.6 | 18.6 | schematic | bias_start |
-| model against the transistors on the DC product | ≤ 3 %FS | 0.041 | 0.079 | 0.094 | model and extracted core | model_dc |
-| logic bench failures, checks | 0 failures, ≥ 64 checks | | 0, 1790 | | RTL and model | logic_tb |
+| pilot detection error, typical | ≤ 6 %FS | | 0.84 | | extracted core | top |
+| pilot detection error | ≤ 13 %FS | 0.84 | 0.84 | 6.18 | extracted core | top |
+| supply current in operation, logic included | ≤ 12 uA at typical | | 8.56 | | extracted core, routed logic from the run | top |
+| integrator phase margin, worse of integrate and reset | ≥ 55° | 64.8 | 65.9 | 67.5 | schematic | ota_loop |
+| bias start-up to 2% | ≤ 50 us | 15.8 | 19.1 | 22.4 | schematic | bias_start |
+| model against the transistors on the DC product | ≤ 3 %FS | 0.047 | 0.083 | 0.100 | model and extracted core | model_dc |
+| logic bench failures, checks | 0 failures, ≥ 64 checks | | 0, 2426 | | RTL and model | logic_tb |
 | unknown outputs after reset | 0 | | 0 | | RTL | logic_reset |
 | detailed-route violations | 0 | | 0 | | routed logic | logic_flow |
 | setup slack, slow and fast, 5% derate | ≥ 0 ns | | 296.7 | | routed logic | logic_flow |
-| hold slack, slow and fast, 5% derate | ≥ 0 ns | | 0.215 | | routed logic | logic_flow |
+| hold slack, slow and fast, 5% derate | ≥ 0 ns | | 0.299 | | routed logic | logic_flow |
 
-The gain follows IB, which is PTAT: IB is 163 nA at slow, 199 nA at typical and 257 nA at fast (`bias_start`). The offset after calibration includes the read path and the mismatch of every block. The pilot detection error compares the integrated product of 40 nA at 20 kHz on IN1 and 100 nA on IN2 over one pilot period in phase and one in anti-phase with the ideal 5 nA. Its worst value without mismatch is 6.17 %FS at slow, where the gain sits 24% above nominal, and over the mismatch samples it reaches 7.45 %FS. The supply current adds 0.207 uA for the logic after DONE, from the flow's power report at typical (0.372 uW at 1.8 V), to the analog current of the whole-circuit run (8.27 uA at typical).
+The gain follows IB, which is PTAT: IB is 163 nA at slow, 199 nA at typical and 257 nA at fast (`bias_start`). The offset after calibration includes the read path and the mismatch of every block. The pilot detection error compares the integrated product of 40 nA at 20 kHz on IN1 and 100 nA on IN2 over one pilot period in phase and one in anti-phase with the ideal 5 nA. Its worst value without mismatch is 6.18 %FS at slow, where the gain sits 24% above nominal. The supply current is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the logic in d_cosim, in the kit's functional cell models, and dumps its activity from 1 us after DONE to the end of the run, and `top` reads OpenSTA's power of the routed netlist with its parasitics and that activity at the typical Liberty corner. At typical the analog part is 8.27 uA and the logic's 0.21 uA (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`).
 
 Rows of the project's own:
 
 | row | limit | min | typ | max | view | run |
 |---|---|---|---|---|---|---|
-| offset with the pilot reference on, under mismatch | ≤ 0.5 nA | 0.001 | 0.003 | 0.90, not met | extracted core | top |
-| offset after calibrating at 0 C and reading at 70 C, and the reverse | ≤ 1.5 nA | 0.065 | | 0.651 | extracted core and trim DAC at DC | cal_warmup |
-| read-path decision offset at SUM, under mismatch | ±0.3 nA | −0.085 | | 0.045 | schematic | comp_offset |
-| gain under mismatch | 0.65 to 1.35 | 0.718 | | 1.274 | extracted core | core_dc |
-| linearity under mismatch (stretch) | ≤ 3 %FS | 12.4 | | 37.0, not met | extracted core | core_dc |
-| THD under mismatch (stretch) | ≤ 3 % | 0.62 | | 4.41, not met | extracted core | core_thd |
+| offset with the pilot reference on, under mismatch | ≤ 0.5 nA | 0.031 | | 1.20, not met | extracted core | top |
+| read-path decision offset at SUM, under mismatch | ±0.3 nA | −0.045 | | 0.105 | schematic | comp_offset |
+| gain under mismatch | 0.65 to 1.35 | 0.697 | | 1.307 | extracted core | core_dc |
+| linearity under mismatch (stretch) | ≤ 3 %FS | 5.8 | | 22.5, not met | extracted core | core_dc |
+| THD under mismatch (stretch) | ≤ 3 % | 0.88 | | 2.47 | extracted core | core_thd |
 | rise of the product above its low-frequency gain | ≤ 1 dB | 0.20 | 0.25 | 0.25 | extracted core | core_ac |
 | bias-loop pole against the signal path's | ≥ 0.5 | 0.956 | 0.975 | 0.988 | extracted core | bias_loop |
-| trim DAC DNL, under mismatch | ≤ 0.3 LSB | 0.079 | | 0.180 | schematic | dac_dc |
-| HALF step, under mismatch | 0.45 to 0.55 LSB | 0.492 | | 0.518 | schematic | dac_dc |
-| bias restart after a dip to 0 V, to 1 V, or a stopped loop | ≤ 50 us | 8.9 | 11.3 | 35.2 | schematic | bias_restart |
-| integrator recovery after 40 us of overdrive | ≤ 5 us | 1.38 | 2.05 | 2.89 | schematic | integ_overdrive |
-| clamp leakage into SUM | ≤ 10 pA | 0.0003 | 0.008 | 0.86 | schematic | integ_overdrive |
-| integrator settling inside the reset | ≤ 2.5 us | 0.89 | 1.32 | 1.64 | schematic | ota_loop |
+| trim DAC DNL, under mismatch | ≤ 0.3 LSB | 0.092 | | 0.209 | schematic | dac_dc |
+| HALF step, under mismatch | 0.45 to 0.55 LSB | 0.495 | | 0.528 | schematic | dac_dc |
+| bias restart after a dip to 0 V, to 1 V, or a stopped loop | ≤ 50 us | 10.9 | 12.8 | 20.4 | schematic | bias_restart |
+| integrator recovery after 40 us of overdrive | ≤ 5 us | 1.37 | 2.04 | 2.86 | schematic | integ_overdrive |
+| clamp leakage into SUM | ≤ 10 pA | 0.0003 | 0.0077 | 0.8603 | schematic | integ_overdrive |
+| integrator settling inside the reset | ≤ 2.5 us | 1.12 | 1.46 | 1.66 | schematic | ota_loop |
+| VREF settled to 1 mV after start-up | ≤ 50 us | 17.3 | 17.3 | 23.4 | schematic | bias_start |
+| offset change after a 10% supply step, under mismatch | ≤ 0.5 nA | 0.34 | | 1.01, not met | extracted core | supply_step |
 
-The whole circuit, calibrated at 0 C and read at 70 C with the code it found, and the reverse, ends within 0.19 to 0.76 nA at typical, 0.22 to 0.94 nA at slow and 0.03 to 0.63 nA at fast over five samples at each corner (`make warmup`, extracted core, 2026-12-24, made before the OTA's second stage was enlarged and not repeated since). This bench has no row, so sign-off does not run it.
+The whole circuit, calibrated at 0 C and read at 70 C with the code it found, and the reverse, ends within 0.19 to 0.76 nA at typical, 0.22 to 0.94 nA at slow and 0.03 to 0.63 nA at fast over five samples at each corner (`make warmup`, extracted core, 2026-12-24, made before the OTA's second stage was enlarged and before the read path and the bias block changed, and not repeated since). This bench has no row, so sign-off does not run it.
 
-The offset with the pilot reference on is the mean of the in-phase and anti-phase pilot windows less the quiet offset. It comes from the square of the reference, which reaches the output through squarers 2 and 3 with gains that differ under mismatch, so calibration at zero input does not see it. Four of the fifteen samples are above 0.5 nA. Three attempts are recorded in `doc/attempts/`, and the row stays open with its best figure of 0.90 nA. Linearity and THD under mismatch are stretch rows because terms linear in one input (feedthrough) and the second harmonic come from copy mismatch that calibration at zero input cannot remove (`doc/design_notes.md`).
+The offset with the pilot reference on is the mean of the in-phase and anti-phase pilot windows less the quiet offset. It comes from the square of the reference, which reaches the output through squarers 2 and 3 with gains that differ under mismatch, so calibration at zero input does not see it. It reaches 1.20 nA at slow in the CI run's draws, and the row stays open until the chopped core is built. The three attempts on the static core are recorded in `doc/attempts/`. The experiment on the schematic reads at most 0.097 nA with the four-state double chop (`doc/design_notes.md`). Linearity and THD under mismatch are stretch rows because terms linear in one input (feedthrough) and the second harmonic come from copy mismatch that calibration at zero input cannot remove (`doc/design_notes.md`).
 
 ## Feedthrough and offset
 
@@ -103,7 +106,7 @@ The offset with the pilot reference on is the mean of the in-phase and anti-phas
 | feedthrough of IN1, under mismatch | 4.6 to 12.6 | 5.5 to 13.7 | 4.0 to 11.1 | core_dc |
 | feedthrough of IN2, under mismatch | 1.6 to 17.1 | 1.8 to 18.1 | 1.4 to 15.3 | core_dc |
 | core offset at zero input, under mismatch (nA) | −12.7 to 14.3 | −10.3 to 14.1 | −15.2 to 14.4 | core_dc |
-| offset with the pilot reference on, under mismatch (nA) | −0.48 to 0.65 | −0.64 to 0.90 | −0.33 to 0.43 | top |
+| offset with the pilot reference on, under mismatch | ≤ 0.5 nA | 0.031 | | 1.20, not met | extracted core | top |
 
 Feedthrough is the part of the output linear in one input alone at full scale, in % of the 25 nA product, on the extracted core. A pilot band with no DC component integrates it away over whole pilot periods. The core's offset at zero input has a sigma of 10.6 to 13.1 nA over ten samples at each corner (`doc/model_records.md`), twice the plan's budget, which leaves the trim range 2.6 to 2.7 sigma wide.
 
@@ -125,9 +128,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 |---|---|---|---|
 | current noise at SUM, 1 kHz (pA/√Hz) | 1.58 | 1.46 | 1.75 |
 | current noise at SUM, 20 kHz (pA/√Hz) | 1.03 | 0.95 | 1.16 |
-| rms from 100 Hz to 10.5 kHz (pA) | 132 | 121 | 146 |
+| rms from 100 Hz to 10.4 kHz (pA) | 130 | 119 | 144 |
 
-The band from 100 Hz to 10.5 kHz is the noise bandwidth, 1/(2T), of one 47.5 us calibration window, whose sampled reset level removes slower noise. The 0.13 nA rms it gives is a decision noise at each bit of about an eighth of an LSB, which spreads the offset after calibration only for offsets within a fraction of an LSB of a code boundary.
+The band from 100 Hz to 10.4 kHz is the noise bandwidth, 1/(2T), of one 48 us calibration window, whose sampled reset level removes slower noise. The 0.13 nA rms it gives is a decision noise at each bit of about an eighth of an LSB, which spreads the offset after calibration only for offsets within a fraction of an LSB of a code boundary.
 
 ## Calibration
 
@@ -136,7 +139,7 @@ At power-up RST_N is held low by the system until the bias has settled. wacmul_c
 | step | cycles | action |
 |---|---|---|
 | start | 3 | ZERO high, code 32 |
-| each bit | 3 + 48 + 1 | INT_RST high for three cycles with SAMPLE, SAMPLE falls half a cycle after INT_RST, 47.5 us of integration, strobe, and the bit is kept when OUT ends above the held reset level |
+| each bit | 3 + 48 + 1 | INT_RST high for three cycles with SAMPLE, SAMPLE falls half a cycle after INT_RST, 48 us of integration to a strobe on the falling clock edge, and the bit is kept when OUT ends above the held reset level |
 | handover | | HALF high, ZERO low, DONE high, clock to the search stopped |
 
 The search takes 315 cycles. It ends on the largest code that still leaves a negative net current at SUM, and HALF then centres the residual on ±ILSB/2. An unknown comparator output drops the bit and sets COMP_INVALID, and an unused state of the sequencer restarts the search.

@@ -16,7 +16,11 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **The start-up kick latched on.** The pull-down of the start-up control node took its gate from the node that the kick itself drove, so 18 uA of kick held the control node low for ever. The kick is now a weak device (0.42/10) and the pull-down is 1/80 of the loop device.
 
-**A stopped loop kept the kick off.** The start-up node x was set only by M6 and M7, and both carry loop current, so with the loop stopped x held whatever charge it had. A copy of the bias block whose ng was held at ground for 5 us after start-up stayed stopped with x high (1.1 nA at typical, 0.8 nA at slow, and a restart only after 125 us at fast through leakage). No supply dip reached that state in `bias_restart`, because x follows the supply down through the drain and channel of M6, and the first circuit restarted in 11.4, 20.4 and 8.9 us after dips to 0 V and to 1.0 V at typical, slow and fast. M25 now pulls x down whenever the loop is stopped. Its gate (stop) is raised by M23, a copy of the divider current through M16, which flows without the loop, and held at ground by M24, a copy of M1, while the loop runs. The divider current is about 2 nA at typical and 28 nA at fast. A first version that drained x with one copy of it directly was far too slow at slow, where a nA or less barely moves the 100 fF of C1, and it could not be made larger without approaching M6 at fast. Driving a small gate instead makes the spread harmless. M24 and M25 are short and small so that stop rises within tens of microseconds at slow. The stopped copy now restarts in 9.8, 34.7 and 9.0 us.
+**A stopped loop kept the kick off.** The start-up node x was set only by M6 and M7, and both carry loop current, so with the loop stopped x held whatever charge it had. A copy of the bias block whose ng was held at ground for 5 us after start-up stayed stopped with x high (1.1 nA at typical, 0.8 nA at slow, and a restart only after 125 us at fast through leakage). No supply dip reached that state in `bias_restart`, because x follows the supply down through the drain and channel of M6, and the first circuit restarted in 11.4, 20.4 and 8.9 us after dips to 0 V and to 1.0 V at typical, slow and fast. M25 now pulls x down whenever the loop is stopped. Its gate (stop) is raised by M23, a copy of the divider current through M16, which flows without the loop, and held at ground by M24, a copy of M1, while the loop runs. The divider current was about 2 nA at typical and 28 nA at fast in that circuit. A first version that drained x with one copy of it directly was far too slow at slow, where a nA or less barely moves the 100 fF of C1, and it could not be made larger without approaching M6 at fast. Driving a small gate instead makes the spread harmless. M24 and M25 are short and small so that stop rises within tens of microseconds at slow. The stopped copy now restarts in 9.8, 34.7 and 9.0 us.
+
+**VREF settled slowly at slow.** The standard-threshold divider carried 0.1 nA at slow (VGS 0.81 V against VT 1.02 V), and M23, a copy of it, gave the restart node the same. With the real loads on the bias outputs VREF settled to 1 mV in 63.7 us at slow, beyond the start-up limit. The divider is now two pfet_01v8_lvt units of 0.42/20 in series per half, the upper half's well on VDD and the lower half's on vdiv, and M23 copies the upper half. They carry 44.9, 10.9 and 106.5 nA at typical, slow and fast, and VREF settles in 17.3, 23.4 and 18.6 us (`signoff sim signoff/wacmul.toml bias_start --corner typical,slow,fast --samples 0`, row `vref_settle`). A single lvt unit of 0.75/20 per half would carry 175 nA at typical. M23 at half the divider current left VREF at 34.5 us at slow, because a shorter kick leaves VREF slewing on the buffer's tail alone. The bias draws 0.64 uA at typical.
+
+**The real loads make the restart bench too slow.** With the core, the integrator held in reset and the trim DAC on the bias outputs, the integrator needs 17 to 20 Newton iterations per time point while the supply ramps from 0 V at fast, and one `bias_restart` run took 13 minutes at fast. `bias_start` keeps the real loads (about 2 minutes at fast), while `bias_restart` and `dac_dc` keep their earlier loads, which fit the sign-off's CPU budget. For the same reason a DAC sweep in transient was tried: each code change takes tens of microseconds to settle through the units' common nodes at nA currents, so a staircase of 8 us steps read 1.07 LSB of DNL, and the sweep stays a series of operating points.
 
 **The CTAT branch saturated.** res_high_po is about 325 Ohm per square, so the first 370 kOhm branch asked for 900 nA. The branch is now about 3.1 MOhm.
 
@@ -102,7 +106,9 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 
 The rotation is not built. It needs current switches at the three squarer inputs and two outputs, a rotation count from the logic held in step with the 48-cycle windows and the pilot periods, charge injection at each change kept well under 0.1 nA on average, and a new layout. The rows `pilot_offset` and `thd_mismatch` stay listed with their figures until then. The rotation leaves the terms linear in one input as they are.
 
-**Open: a wider offset spread on the extracted core.** The offset of the core at code 32 in `core_dc` spreads with a sigma of 10 to 12 nA over five samples on the extracted core, against 5 to 6 nA on the schematic. The extracted netlist carries every finger as a device of its own, and the kit's mismatch model picks its coefficients by each device's bin, so the finger width may set a larger draw than the whole device. The cause is not confirmed. The whole-circuit offset rows still pass in every sample, and the trim range covers about 2.5 sigma of this spread at slow.
+**The extracted core's offset spread is the schematic's.** Thirty fixed-seed samples of `offset_core` at typical (`make offset_spread`) give a mean of +2.10 nA and a sigma of 7.73 nA on the schematic (−16.3 to +13.6 nA), and +1.39 nA and 8.03 nA on the extracted core (−19.1 to +17.0 nA). Another thirty with `--seed 2` give −0.67 nA and 7.57 nA on the extracted core. The earlier 10 to 13 nA came from five or ten samples. A seed does not give the same draw on both views (the samples correlate at 0.33), so only the statistics compare. The device currents of each group on the schematic split the offset exactly. The loop sums T − K take 39% of the variance, each following the MH half copy that sets the loop bias (correlation about 0.8), the output fold MF/MFO 32%, the output copies MO against the T diode 24%, the output reference MREF 5% and the IB copies MK about none. The lvt pfet T copies (8/16) and the fold's nfet 0.5/20 units are the levers that would bring the sigma to its 6.5 nA budget. The trim range at typical (ILSB 0.986 nA, −31.63 to +31.02 nA) spans 3.8 sigma. The figures come from the same commands as the target's, run on a scratch copy of its configuration. Slow and fast were not run.
+
+**The offset follows the supply through SUM.** `supply_step` steps the supply by 10% with a 1 us edge, inside 1.62 to 1.98 V, and reads the net current into SUM 40 us later. Over five samples the change is +0.38 to +0.75 and −0.36 to −0.68 nA at typical, −0.43 to −0.87 nA at slow (1.62 to 1.78 V) and +0.49 to +0.80 nA at fast (1.98 to 1.78 V), in a run of the bench before the CI run, which read up to 1.01 nA. SUM moves with VREF by about 90 mV. On the schematic without mismatch at typical, the uncascoded fold outputs MFO carry +0.33 and −0.31 nA of the change, the output reference MREF +0.28 and −0.23 nA, the cascoded T copies 0.02 to 0.04 nA and the DAC 0.04 nA. Cascodes on MFO and MREF as on the T copies, or a VREF that does not follow the supply, are expected to meet the row, and neither is built.
 
 **A loop net took the name of a port.** The first drawing of the squarer named its Ib node ib, and SPICE, which ignores case, joined it to the port IB. A netgen comparison of the drawn hierarchy against the generated flat netlist found it. The net is now loop_bias, and the drawn core matches that netlist device for device.
 
@@ -145,6 +151,10 @@ The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. Wh
 **The hold current pulled OUT past VREF.** With 100 kOhm ahead of the hold, the hold capacitor fed OUT on its way down from the upper rail and OUT fell 0.2 V below VREF before it settled, 2.43 us at typical. With 200 kOhm the hold trailed OUT at slow and the rise from the lower rail took 2.49 us. 150 kOhm gives 2.38, 2.31 and 1.71 us at slow, typical and fast.
 
 **Settling margin.** Without the clamp the settling row (2.5 us) was met by 0.12 us at slow, most of it the OTA coming back out of saturation after SUM had left VREF. With the clamp holding the loop closed the settling is 1.92, 1.68 and 1.72 us at typical, slow and fast (`signoff sim signoff/wacmul.toml ota_loop --corner typical,slow,fast`).
+
+**The read path lagged OUT.** READ followed OUT through 2 MOhm and 1 pF and HOLD through 150 kOhm and 1 pF, so a ripple on OUT was read differently at the sample and at the strobe, and the window from sample to strobe was 47.5 us, an odd number of half cycles. Both inputs now sit behind 80 kOhm of res_high_po and 0.5 pF. The time constant is 0.044, 0.054 and 0.035 us on READ and 0.048, 0.091 and 0.036 us on HOLD with its switch, at VREF in reset, at typical, slow and fast, and the phase margin is 65.9, 67.5 and 64.8 degrees with settling in 1.46, 1.66 and 1.12 us (`ota_loop`, no mismatch, with AC lines added in a scratch copy for the time constants). A sample switch of W = 4 with a W = 2 dummy left 2.4 mV of injection on the 0.5 pF hold at fast, so the switch stays W = 2 with a W = 1 dummy. The strobe is taken on the falling edge, like the end of the sample, so the window is 48 us, and the decision is read on the next rising edge. With five mismatch samples at each corner the read-path offset is -0.075 to +0.085 nA at typical, -0.105 to +0.095 nA at slow and -0.075 to +0.075 nA at fast (`comp_offset`).
+
+**Open: leakage near the top rail.** After an overdrive to the top rail the lvt pfet of the reset switch, its gate at VDD, leaks into SUM once OUT is within about 0.1 V of VDD. In a run of `integ_rail_leak` (typical, schematic) it carried 863 pA at OUT = 1.745 V and 356 pA at 1.716 V, while the clamp carried 13 pA falling to 0.06 pA. The worst over the swing is 916 pA at typical, 64 pA at slow and 7.3 nA at fast. At the bottom rail the lvt nfet leaks 0.77 pA at typical and 53 pA at fast. A reset switch in two halves with the middle tied to VREF while open moved the leak into VREF, which rose 60 mV at fast, and the reset had not settled after 6 us, so it was not kept. Left to try: a stiff mid-level for that tie, standard-threshold devices on OUT's side, or keeping OUT about 0.25 V from the rails.
 
 ## Crossing corners
 
@@ -191,7 +201,13 @@ The extracted core was not rerun at the crossings in `core_dc` and `core_thd`. N
 
 **Open: shunt current at the corners.** The top bench returns both 100 MOhm source shunts to a fixed level, 0.53 V since the input devices became standard-threshold, while the input level is 0.53 V at typical, 0.56 V at slow and 0.50 V at fast. The shunts then carry 0.01, 0.29 and -0.34 nA against a design target of 0.2 nA (`signoff sim signoff/wacmul.toml top --corner typical,slow,fast`). Because zeroing holds the pin at the same level, the shunt current during calibration equals that after it within 0.04 nA in every sample, and calibration removes it.
 
-**Warm-up on the whole circuit.** `warmup_top` calibrates the circuit of `top` with the logic in d_cosim at 0 C and reads the offset at 70 C with the code found, then does the reverse. ngspice keeps one temperature for a transient run, so each direction takes two runs. In the second run the logic's outputs are held at their state after DONE and reach the blocks through the same bridges and kit buffers, the integrator reset is released at the start of the quiet window, and the offset is read from the integrator slope with both inputs at zero. Both decks of a sample instantiate the same devices in the same order, because the kit draws mismatch per device in that order. The figures below come from `make warmup` (`signoff sim signoff/wacmul.toml warmup_top --corner typical,slow,fast --samples 5 -j 2 --out build/warmup`) on 2026-12-24, on the schematic bias, OTA, trim DAC and comparator with the extracted core. Every sample is within 1.5 nA, the limit of `cal_warmup`.
+**The whole-circuit run took 11 minutes.** A `top` run at typical took 663 s on one thread. XSPICE cuts ngspice's trtol to 1 when a deck holds d_cosim devices, and the clock edges, each cut into about a dozen steps, make most of the run's 17,000 time points. With trtol back at ngspice's default of 7 (`set xtrtol=7`), KLU, gear integration and the clock started a cycle before the reset is released (the logic is held in reset until then), the same run took 304 s while other simulations ran beside it, and its figures moved by at most 4 pA (offset after calibration 0.1528 nA in both, pilot in phase 5.103 against 5.106 nA). A maximum step of 500 ns in place of 100 ns saved nothing.
+
+**Every DC point of the core needed gmin stepping.** In the nested DC sweep of `core_dc`, `core_alone` and the deck of `model_dc`, each of the 81 points fell back to dynamic gmin stepping (about 600 iterations a point, the same on the schematic and the extracted core, with or without the DAC, the zero buffer or the bias block), so one sweep took 280 s. The grid is now a staircase in transient, IN1 up and down in turn while IN2 steps, 16 us a point, read 0.2 us before each step. At typical it reads 1.0687 %FS of linearity and a gain of 1.0002 against 1.0713 %FS and 1.0002 from the DC sweep, settles to 6.9 pA over the last quarter of each step (13.1 pA at slow), and takes 51 s. `core_thd` now takes steps of up to 250 ns on its 50 ns grid, 16 s against 86 s, with 0.8329% of THD against 0.832% at typical. `integ_overdrive` takes steps of up to 100 ns, 31 s against 307 s, with the recovery at typical 2.038 us against 2.037 us at 10 ns.
+
+**The logic's supply current was a copied figure.** The supply row added 0.207 uA, taken from an old power report of the flow, to the analog current. The whole-circuit deck now runs the routed gate netlist of the flow in d_cosim, in the kit's functional cell models, and dumps its activity from 1 us after DONE to the end of the run. OpenSTA reads that activity on the routed netlist with its parasitics and the typical Liberty and reports the power, which `top` divides by VDD. The run at typical reads 0.211 uA, with every one of the 629 pins annotated. The cells first ran with unit delays, and Icarus then ran ahead of a time step that ngspice rejected, so d_cosim stopped on a time reversal 218.5 us into the run. They now run with zero delay. In the first sign-off run with the gate netlist the logic of one sample (fast, sample 1) never left the unknown state after the reset release, so DONE never came: an adc_bridge reads an input caught between its thresholds as unknown, and the kit's cell models carry that into every flop, where the RTL had read an unknown comparator output as a dropped bit. The wrapper now takes each input as high only when it is known to be high, and the same sample calibrates in 315 cycles to 0.25 nA. A short transistor-level simulation of the same netlist was tried first, and 20 us of it took 92 s.
+
+**Warm-up on the whole circuit.** `warmup_top` calibrates the circuit of `top` with the logic in d_cosim at 0 C and reads the offset at 70 C with the code found, then does the reverse. ngspice keeps one temperature for a transient run, so each direction takes two runs. In the second run the logic's outputs are held at their state after DONE and reach the blocks through the same bridges and kit buffers, the integrator reset is released at the start of the quiet window, and the offset is read from the integrator slope with both inputs at zero. Both decks of a sample instantiate the same devices in the same order, because the kit draws mismatch per device in that order. The figures below come from `make warmup` (`signoff sim signoff/wacmul.toml warmup_top --corner typical,slow,fast --samples 5 -j 2 --out build/warmup`) on 2026-12-24, on the schematic bias, OTA, trim DAC and comparator with the extracted core. Every sample is within 1.5 nA, the limit that the DC warm-up row `cal_warmup` held then.
 
 | corner | code at 0 C | code at 70 C | offset after calibration at 0 C, 70 C (nA) | 0 to 70 C (nA) | 70 to 0 C (nA) | worse of the two (nA) |
 |---|---|---|---|---|---|---|
@@ -225,7 +241,7 @@ Each device has its gate brought up on metal3 from the middle of its top gate co
 
 ### Matching
 
-Each loop device (W = 96, L = 0.5, 24 fingers) is drawn as two halves of 12 fingers of 4/0.5, the same finger as in the schematic. LVS merges the halves again. Row 1 holds the halves in the order A B C D of squarer 1, then squarer 2, then squarer 3, and row 2 holds the same twelve in reverse, so every loop device has its centroid at the centre of the array and the three squarers are interleaved along the rows. The dummies are two-finger devices of the same 4/0.5 with gate, source and drain on VSS, which LVS drops. The input bias cancellers of each input are mirrored about the centre of their row (MPI, MRO, MR3 and MPD, then the second units in reverse order). The input copies stand in the order MND, MNO, MNI, MN3, with the input diode next to both copies of its signal. Each squarer's T diode units and output copies stand as MO, MT, MH, MT, MO, so that the T diode and the output copy share their centroid with the half copy.
+Each loop device (W = 96, L = 0.5, 24 fingers) is drawn as two halves of 12 fingers of 4/0.5, the same finger as in the schematic. LVS merges the halves again. Row 1 holds the halves in the order A B C D of squarer 1, then squarer 2, then squarer 3, and row 2 holds the same twelve in reverse, so every loop device has its centroid at the centre of the array. The squarers are not interleaved: each one's four devices stand in a block of their own on each row. The dummies are two-finger devices of the same 4/0.5 with gate, source and drain on VSS, which LVS drops. The input bias cancellers of each input are mirrored about the centre of their row (MPI, MRO, MR3 and MPD, then the second units in reverse order). The input copies stand in the order MND, MNO, MNI, MN3, with the input diode next to both copies of its signal. Each squarer's T diode units and output copies stand as MO, MT, MH, MT, MO, so that the T diode and the output copy share their centroid with the half copy.
 
 ### Results
 
@@ -250,6 +266,37 @@ The core-alone figures were taken with the bias-loop mirrors at 0.5/7 and the ot
 **A renamed copy renamed the nets.** The second half of each canceller row was first made by text substitution on the names of the first half, which also turned IN1's input node into IN2's, and LVS found MPI and MPD with the wrong widths. Both halves are now listed explicitly.
 
 **Short gates under the metal1 minimum area.** The bottom gate contact of each L = 0.15 device (0.29 by 0.23 um) is below the 0.083 um² minimum area in both decks. A first enlargement to 0.36 by 0.23 um (0.0828 um²) still failed, so the pads are now 0.40 by 0.26 um. A spine with a single via was likewise under the 0.24 um² metal3 minimum, and every spine now runs 0.4 um past its last via.
+
+## Chopping the core
+
+The chopping schemes of the plan were measured on netlist variants of the drawn core before the core is rebuilt (`make experiments`, script `experiments/chopper.py`, cells in `experiments/chopper_cells.spice`, view: schematic, corners slow and fast, five mismatch samples with seeds 1 to 5). Each squarer input gets a copy of the opposite sign: the input device's copy of bias plus signal (nfet_01v8 6/6 with its lvt cascode, as the drawn copies) folded through a pmos mirror (pfet_01v8 4/8, one diode and two outputs) against its own canceller (an IB copy, two nfet_01v8 2/20 in series). Current-steering switches (nfet_01v8 0.84/0.15) send each squarer the copy of the state's sign and the other copy into a dummy held at the squarer input's level (200 nA into a copy of the squarer's source diode). The output switches (transmission gates, because OUT and the fold sit at 0.8 to 1 V) swap squarer 3's sum with IB and the fold of squarers 1 and 2 at the input of the output mirror. The sign controls S1, S2 and SO come from bench pulses with 5 ns edges through 1 kOhm into sky130_fd_sc_hd__buf_2, and each cell makes its own complement with a minimum inverter.
+
+The four-state double chop uses three square waves of a 16 us sequence: S1 (F) with states of 8 us starting at 4 us, S2 with states of 4 us, and SO (E) with states of 8 us, so that SO = S1·S2 and F's two states fall inside each E state. F alone flips both inputs with states of 8 us and holds SO. The double chop with k centred has the output copies of T (pfet_01v8_lvt 8.32/16) and the IB copy into the output (pfet_01v8 2.08/20) 4% wider. The static core is the drawn netlist. The benches hold IB from the bias block and SUM on the integrator held in reset, with the trim DAC at code 32, and read the output current through a 0 V source. Every figure is taken from the integral of that current, so the switches' spikes count in full. The quiet offset is read over three sequence periods, the offset with the pilot reference on (100 nA at 20 kHz on IN2, IN1 quiet) over two pilot periods with each end point averaged over one sequence period, and the THD over 400 us (20 kHz on bin 8, the 62.5 kHz ripple on bin 25 apart from the third harmonic on bin 24). The gain is taken both from the in-phase fundamental of the THD record and from a 5 x 5 grid of DC points (each held 20 us and averaged over its last 16 us). The ripple is the triangle that the state-to-state steps of the quiet output current leave on 1 pF. The sign drivers are fed from a supply of their own. A fourth variant, the chopped netlist held in its first state, reads the static core's offsets to within 0.07 nA, so the devices common to all variants keep their mismatch draws. A finer time step (10 ns against 50 ns) moved the double chop's offsets by under 0.001 nA at slow.
+
+Worst of five samples, with the spread over the samples in parentheses (the gain as its range):
+
+| scheme | corner | pilot offset (nA) | offset before trim (nA) | k x 400 nA, 20 kHz | k x 400 nA, DC grid | THD (%) | linearity (%FS) | ripple on 1 pF (mV p-p) | core supply (uA) | sign drivers (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| static | slow | 0.962 (1.66) | 15 (20) | 1.13 to 1.41 | 1.2 to 1.37 | 3.12 (1.96) | 44.8 (24.8) | 0 | 3.82 (0.18) | 0 |
+| static | fast | 0.461 (0.833) | 15.7 (24.8) | 0.688 to 0.875 | 0.739 to 0.836 | 2.63 (1.93) | 34.3 (23.1) | 0 | 6.05 (0.215) | 0 |
+| double chop | slow | -0.0897 (0.175) | -4.39 (7.51) | 1.01 to 1.27 | 1.05 to 1.2 | 2.13 (0.266) | 9.15 (4.06) | 103 (93.5) | 5.49 (0.246) | 0.00443 |
+| double chop | fast | -0.059 (0.116) | -7.09 (9.2) | 0.633 to 0.796 | 0.649 to 0.73 | 1.11 (0.128) | 7.71 (5.9) | 111 (107) | 8.74 (0.29) | 0.00919 |
+| double chop, k centred | slow | -0.0966 (0.183) | -4.42 (7.62) | 1.05 to 1.32 | 1.09 to 1.24 | 2.12 (0.265) | 9.5 (4.21) | 90.7 (76.6) | 5.52 (0.247) | 0.00443 |
+| double chop, k centred | fast | -0.0607 (0.12) | -7.16 (9.35) | 0.656 to 0.826 | 0.674 to 0.758 | 1.1 (0.126) | 7.97 (6.09) | 130 (101) | 8.77 (0.292) | 0.00919 |
+| F alone | slow | 0.197 (0.302) | 15 (20) | 1.06 to 1.44 | 1.13 to 1.3 | 2.59 (1.01) | 30.3 (25.1) | 1.96 (1.47) | 5.49 (0.246) | 0.00227 |
+| F alone | fast | 0.138 (0.237) | 15.8 (24.8) | 0.666 to 0.926 | 0.705 to 0.8 | 2.18 (1.32) | 20.8 (17.1) | 2.1 (1.55) | 8.72 (0.287) | 0.00497 |
+
+The pilot offset of the static core and of the double chop is the change against the quiet offset, because both are calibrated at zero input. F alone is calibrated with the pilot reference on, so its figure is the worst difference between the pilot's mean and a 48 us calibration window read under the pilot at four phases of it. Without that calibration F alone leaves the static core's change, -0.926 nA at slow and -0.478 nA at fast. The same window error on the static core is 0.232 nA at slow: a 48 us window holds 1.92 periods of the 40 kHz line of the pilot's square.
+
+**The double chop, with k centred, is the choice.** It is the only scheme that meets the pilot offset, the offset before trim and the THD together in every sample at both corners: at most 0.1 nA of pilot offset against 0.5 nA, at most 7.2 nA of offset before trim against the ±14 nA that half the narrowest trim range allows (the static core reaches 15.7 nA), and at most 2.13% THD. Its offset before trim is the output mirror's own mismatch on about 400 nA, as the plan expects. It also cuts the linearity error under mismatch from 11 to 45% to 1.8 to 9.5% of full scale. F alone, calibrated under the pilot, meets the pilot offset too (0.2 nA), but only while the pilot's amplitude stays the one calibrated, leaves the offset before trim and the THD of the static core, and still reaches 30% in linearity.
+
+**Gain at fast.** The double chop's gain at fast falls to 0.649 on the DC grid and 0.633 at 20 kHz against the row's 0.65, in one sample of five. The loss is E's dynamic error: with the states halved to 4 us and 2 us, k at slow nominal fell from 1.114 to 0.998. The plan's centring of k is needed: with the output copies 4% wider the gain reads 0.674 to 1.24 on the DC grid and 0.656 to 1.32 at 20 kHz over both corners, while the offsets move by under 0.1 nA and the THD by under 0.02%. The gain at 20 kHz spreads wider than the DC grid's because, with IN2 at 100 nA DC, IN1's feedthrough left ahead of the sign switches falls on the fundamental (the design review, R42).
+
+**What the double chop leaves.** The nominal second harmonic at slow is 0.52 nA (1.9%), against 0.33 nA in the static core (`core_thd` at slow), and it stays at 0.47 nA with states of half the length, so it is not left by the changes of state. The square terms pass the output mirror in one state and bypass it in the other, so the mirror's error at 40 kHz is not chopped away (the design review, R42), and the two copies of each input settle at different speeds. Speeding up either reduced it on the nominal netlist at slow: a faster output mirror (nfet_01v8 0.5/5 in place of 0.5/20) brought it to 0.37 nA, a faster pmos fold (1/2) to 0.45 nA, and both to 0.30 nA with 1.28% THD (scratch variants, not kept). The linearity under mismatch is left by the difference between the two copies of each sign ahead of the switches, with each pmos fold's gain error acting on the whole 200 nA input bias, so it stays a stretch row.
+
+**Gain of the static core.** With these draws (seeds 1 to 5, but another device order than `core_dc`, so other draws) the static core's DC gain at slow reaches 1.371, above the row's 1.35, and its offset before trim 15.7 nA.
+
+**Cost.** The copies of the opposite sign and the dummies add 1.7 uA at slow and 2.7 uA at fast (by design 2.0 uA at IB = 200 nA, of which the four dummies take 0.8 uA, no typical run). The sign drivers take under 0.01 uA. The ripple on OUT reaches 130 mV peak to peak on 1 pF, which stays inside the integrator's swing.
 
 ## Calibration logic, model and flow
 
