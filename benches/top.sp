@@ -6,7 +6,6 @@
 
 * supplies
 Vdd_ip vdd 0 pwl(0 0 10u {vdd})
-Vdd_bench vdd_bench 0 {vdd}
 
 Xdut vdd 0 in1 in2 out clk_comp comp zero int_rst sample half trim5 trim4 trim3 trim2 trim1 trim0 wacmul
 
@@ -22,12 +21,10 @@ Cpilot in2 vin 0.2p
 * stimulus schedule for the measurement: 1 quiet, 2 in phase, 3 anti-phase, 4 end
 Bphase phase 0 V = (time>=377u ? 1 : 0) + (time>=427u ? 1 : 0) + (time>=477u ? 1 : 0) + (time>=527u ? 1 : 0)
 
-* 1 MHz clock, 5 ns edges through 1 kOhm into a kit inverter
-* It starts a cycle before the reset is released, because the logic is held in reset until then and
-* the edges cost most of the run's time steps.
-Vclk clk_src 0 pulse(0 {vdd} 59.5u 5n 5n 495n 1u)
-Rclk clk_src clk_in 1k
-Xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_1
+* 1 MHz clock into the logic's bridge alone, 50 ns edges, crossing mid-level on each whole microsecond
+* Sharp edges through a kit inverter, with a 100 ns step limit, took half as many Newton iterations
+* again as this clock with a 200 ns limit.
+Vclk clk 0 pulse(0 {vdd} 975n 50n 50n 450n 1u)
 
 * reset released once the bias has settled, half a cycle from a clock edge
 Vrst rst_n 0 pwl(0 0 60.5u 0 60.505u {vdd})
@@ -58,7 +55,7 @@ Vcap_probe cap_probe 0 pwl(0 0 1u 1)
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 20n 528u 0 100n
+tran 20n 528u 0 200n
 wrdata top.dat v(out) v(xdut.vref) v(xdut.hold) v(sample) v(rst_n) v(clk) v(int_rst) v(clk_comp) v(done) v(zero) v(half) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(in1) v(in2) v(vin) v(phase) v(cap_probe) i(vdd_ip) i(vcap_probe)
 .endc
 

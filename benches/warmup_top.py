@@ -39,17 +39,12 @@ Cpd in1 vin 1p
 Rpilot in2 vin 100meg
 Cpilot in2 vin 0.2p
 
-* clock through a kit inverter
-Rclk clk_src clk_in 1k
-Xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_1
-
 * copy of the integrator capacitor
 Xcap_probe cap_probe 0 sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
 """
 
 SUPPLIES = """\
 Vdd_ip vdd 0 pwl(0 0 10u {vdd})
-Vdd_bench vdd_bench 0 {vdd}
 Vin vin 0 {vin_level}
 Vcap_probe cap_probe 0 pwl(0 0 1u 1)
 """
@@ -66,8 +61,8 @@ CALIBRATION_SOURCES = """\
 Bpd vin in1 I = 40n*sin(2*pi*20k*(time-2u))*(time>2u && time<{quiet} ? 1 : 0)
 Bpilot vin in2 I = 100n*sin(2*pi*20k*(time-2u))*(time>2u && time<{quiet} ? 1 : 0)
 
-* 1 MHz clock, reset released half a cycle from an edge
-Vclk clk_src 0 pulse(0 {{vdd}} 0.5u 5n 5n 495n 1u)
+* 1 MHz clock as in top, reset released half a cycle from an edge
+Vclk clk 0 pulse(0 {{vdd}} 975n 50n 50n 450n 1u)
 Vrst rst_n 0 pwl(0 0 60.5u 0 60.505u {{vdd}})
 
 * calibration logic
@@ -80,7 +75,6 @@ Acal [d_clk d_rst_n d_comp] [d_comp_invalid d_trim5 d_trim4 d_trim3 d_trim2 d_tr
 HELD_SOURCES = """\
 Bpd vin in1 I = 0
 Bpilot vin in2 I = 0
-Vclk clk_src 0 0
 
 * logic outputs held as after DONE, the integrator reset released at the quiet window
 Vint_rst int_rst_src 0 pwl(0 {{vdd}} {release} {{vdd}} {fall} 0)
@@ -110,7 +104,7 @@ DECK = """\
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n {stop} 0 100n
+tran 20n {stop} 0 200n
 wrdata {name}.dat {saves}
 .endc
 
