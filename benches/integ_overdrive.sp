@@ -71,7 +71,7 @@ let recovery_us = (t_back - 130e-6) * 1e6
 echo "recovery_us = $&recovery_us"
 
 * clamp current into sum where OUT crosses the ends of the used swing
-* the eight low units and the four high units are identical, so one of each is read and scaled;
+* the four low units and the four high units are identical, so one of each is read and scaled;
 * ngspice puts 1 pS of gmin across each junction, which is taken off the drain junction current
 meas tran supply avg v(vdd) from=0 to=1u
 let top = supply - 0.3
@@ -89,8 +89,8 @@ meas tran low_bottom find low_device at=$&t_bottom
 meas tran high_bottom find high_device at=$&t_bottom
 meas tran low_top find low_device at=$&t_top
 meas tran high_top find high_device at=$&t_top
-let clamp_bottom_pa = (8 * low_bottom + 4 * high_bottom) * 1e12
-let clamp_top_pa = (8 * low_top + 4 * high_top) * 1e12
+let clamp_bottom_pa = (4 * low_bottom + 4 * high_bottom) * 1e12
+let clamp_top_pa = (4 * low_top + 4 * high_top) * 1e12
 let clamp_leak_pa = max(clamp_bottom_pa, clamp_top_pa)
 echo "clamp_bottom_pa = $&clamp_bottom_pa"
 echo "clamp_top_pa = $&clamp_top_pa"

@@ -1,4 +1,4 @@
-* integ_rail_leak integrator leakage into SUM over the whole swing after an overdrive, and recovery
+* integ_rail_leak integrator leakage into SUM over the whole swing after an overdrive at each rail
 
 .include spice/wacmul_integ.spice
 
@@ -11,22 +11,19 @@ Xbias vdd 0 ib_core ib_ota ib_dac vref wacmul_bias
 Cvref_wire vref 0 20f
 
 * input sources, 1 GOhm and 0.2 pF returned to the input level
-* 10 to 40 us both at +120 nA, 50 to 80 us IN1 at -120 nA, 90 to 130 us both at 150 nA, reset between;
-* then with no reset, 40 us to the top rail, 20 us at zero, 25 nA down through the swing, 40 us at the bottom
-* rail, 20 us at zero and back up
+* one reset, then 40 us to the top rail, 20 us at 4 nA away from it as a residual after DONE,
+* 25 nA down through the swing, 40 us to the bottom rail, 20 us at 4 nA away from it and 25 nA back up.
+* The residual outweighs the offset of the untrimmed core and DAC (up to 1.6 nA), which would otherwise
+* hold OUT against a rail and be read as clamp current.
 Vin_level vin_ret 0 {vin_level}
-Iin1 vin_ret in1 pwl(0 0 10u 0 {10u + edge} 120n 40u 120n {40u + edge} 0
-+ 50u 0 {50u + edge} -120n 80u -120n {80u + edge} 0
-+ 90u 0 {90u + edge} 150n 130u 150n {130u + edge} 0
-+ 210u 0 {210u + edge} -150n 250u -150n {250u + edge} 0 270u 0 {270u + edge} 100n 350u 100n {350u + edge} 150n
-+ 390u 150n {390u + edge} 0 410u 0 {410u + edge} -100n)
+Iin1 vin_ret in1 pwl(0 0 10u 0 {10u + edge} -150n 50u -150n {50u + edge} 40n
++ 70u 40n {70u + edge} 100n 120u 100n {120u + edge} 150n 160u 150n {160u + edge} -40n
++ 180u -40n {180u + edge} -100n)
 Rin1 in1 vin_ret 1G
 Cin1 in1 vin_ret 0.2p
-Iin2 vin_ret in2 pwl(0 0 10u 0 {10u + edge} 120n 40u 120n {40u + edge} 0
-+ 50u 0 {50u + edge} 120n 80u 120n {80u + edge} 0
-+ 90u 0 {90u + edge} 150n 130u 150n {130u + edge} 0
-+ 210u 0 {210u + edge} 150n 250u 150n {250u + edge} 0 270u 0 {270u + edge} 100n 350u 100n {350u + edge} 150n
-+ 390u 150n {390u + edge} 0 410u 0 {410u + edge} 100n)
+Iin2 vin_ret in2 pwl(0 0 10u 0 {10u + edge} 150n 50u 150n {50u + edge} 40n
++ 70u 40n {70u + edge} 100n 120u 100n {120u + edge} 150n 160u 150n {160u + edge} 40n
++ 180u 40n {180u + edge} 100n)
 Rin2 in2 vin_ret 1G
 Cin2 in2 vin_ret 0.2p
 Cin1_wire in1 0 10f
@@ -43,9 +40,8 @@ Xbuf5 vdd 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
 Xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 Xdac vdd 0 b5 low low low low low low ib_dac sum wacmul_dac
 
-* integrator, reset through a kit buffer
-Vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.005u 0 40u 0 40.005u {vdd} 50u {vdd} 50.005u 0
-+ 80u 0 80.005u {vdd} 90u {vdd} 90.005u 0 200u 0 200.005u {vdd} 210u {vdd} 210.005u 0)
+* integrator, reset through a kit buffer and then left open, as after DONE
+Vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
 Xrst_buf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 Xinteg vdd 0 vref sum out rst rst hold ib_ota wacmul_integ
 Csum_wire sum 0 20f
@@ -56,82 +52,67 @@ Xclk_buf 0 0 0 vdd vdd clk_idle sky130_fd_sc_hd__buf_2
 Xmatch 0 out read wacmul_integ_match
 Xcomp vdd 0 read hold clk_idle comp wacmul_comp
 
-.save v(out) v(sum) v(vdd)
+.save v(out) v(vref) v(vdd)
 .save @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[id] @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[ibd]
 .save @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[vbs] @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[vds]
 .save @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[id] @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[ibd]
 .save @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[vbs] @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[vds]
-.save @m.xinteg.xfeedback.xswn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xinteg.xfeedback.xswn.msky130_fd_pr__nfet_01v8_lvt[ibs]
-.save @m.xinteg.xfeedback.xswn.msky130_fd_pr__nfet_01v8_lvt[vbs]
-.save @m.xinteg.xfeedback.xswp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xinteg.xfeedback.xswp.msky130_fd_pr__pfet_01v8_lvt[ibs]
-.save @m.xinteg.xfeedback.xswp.msky130_fd_pr__pfet_01v8_lvt[vbs]
-.save v(vref)
+.save @m.xinteg.xfeedback.xswitch_n_sum.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xinteg.xfeedback.xswitch_n_sum.msky130_fd_pr__nfet_01v8_lvt[ibs]
+.save @m.xinteg.xfeedback.xswitch_n_sum.msky130_fd_pr__nfet_01v8_lvt[vbs]
+.save @m.xinteg.xfeedback.xswitch_p_sum.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xinteg.xfeedback.xswitch_p_sum.msky130_fd_pr__pfet_01v8_lvt[ibs]
+.save @m.xinteg.xfeedback.xswitch_p_sum.msky130_fd_pr__pfet_01v8_lvt[vbs]
 
 .control
-tran 10n 490u
+* the leakage moves with OUT only, which ramps at 25 mV/us, so 0.1 us steps are enough
+tran 10n 230u 0 100n
 
-* recovery, counted from the start of the falling input edge
-meas tran reset_level avg v(sum) from=89u to=90u
-let deviation = abs(v(sum) - reset_level)
-let t_back = 130e-6
-meas tran deviation_max max deviation from=130u to=200u
-if deviation_max > 1m
-  meas tran t_back when deviation=1m cross=last from=130u to=200u
-end
-let recovery_us = (t_back - 130e-6) * 1e6
-echo "recovery_us = $&recovery_us"
-
-* clamp current into sum where OUT crosses the ends of the used swing
-* the eight low units and the four high units are identical, so one of each is read and scaled;
-* ngspice puts 1 pS of gmin across each junction, which is taken off the drain junction current
-meas tran supply avg v(vdd) from=0 to=1u
-let top = supply - 0.3
-meas tran t_bottom when v(out)=0.3 fall=1 from=10u to=40u
-meas tran t_top when v(out)=$&top rise=1 from=50u to=80u
-
+* clamp and open reset switch into SUM, channel and the junctions on SUM
+* the four low and four high clamp units are identical, so one of each is read and scaled;
+* ngspice puts 1 pS of gmin across each junction, which is taken off the junction current
 let low_channel = @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[id]
 let high_channel = @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[id]
 let low_junction = @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[ibd] - 1e-12 * (@m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[vbs] - @m.xinteg.xota.xmclamplow0.msky130_fd_pr__nfet_01v8[vds])
 let high_junction = @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[ibd] - 1e-12 * (@m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[vbs] - @m.xinteg.xota.xmclamphigh0.msky130_fd_pr__pfet_01v8[vds])
-let low_device = abs(low_channel) + abs(low_junction)
-let high_device = abs(high_channel) + abs(high_junction)
+let clamp = 4 * (abs(low_channel) + abs(low_junction)) + 4 * (abs(high_channel) + abs(high_junction))
 
-meas tran low_bottom find low_device at=$&t_bottom
-meas tran high_bottom find high_device at=$&t_bottom
-meas tran low_top find low_device at=$&t_top
-meas tran high_top find high_device at=$&t_top
-let clamp_bottom_pa = (8 * low_bottom + 4 * high_bottom) * 1e12
-let clamp_top_pa = (8 * low_top + 4 * high_top) * 1e12
-echo "clamp_bottom_pa = $&clamp_bottom_pa"
-echo "clamp_top_pa = $&clamp_top_pa"
-
-* after an overdrive at each rail, OUT left at zero input and then swept back to VREF by 25 nA without a reset:
-* clamp and open reset switch into SUM, from the level where the overdrive left OUT, counted after the 5 us
-* of recovery
-let switch_n = @m.xinteg.xfeedback.xswn.msky130_fd_pr__nfet_01v8_lvt[id]
-let switch_p = @m.xinteg.xfeedback.xswp.msky130_fd_pr__pfet_01v8_lvt[id]
-let switch_n_junction = @m.xinteg.xfeedback.xswn.msky130_fd_pr__nfet_01v8_lvt[ibs] - 1e-12 * @m.xinteg.xfeedback.xswn.msky130_fd_pr__nfet_01v8_lvt[vbs]
-let switch_p_junction = @m.xinteg.xfeedback.xswp.msky130_fd_pr__pfet_01v8_lvt[ibs] - 1e-12 * @m.xinteg.xfeedback.xswp.msky130_fd_pr__pfet_01v8_lvt[vbs]
-let leak = 8 * low_device + 4 * high_device + abs(switch_n) + abs(switch_n_junction) + abs(switch_p) + abs(switch_p_junction)
+let switch_n = @m.xinteg.xfeedback.xswitch_n_sum.msky130_fd_pr__nfet_01v8_lvt[id]
+let switch_p = @m.xinteg.xfeedback.xswitch_p_sum.msky130_fd_pr__pfet_01v8_lvt[id]
+let switch_n_junction = @m.xinteg.xfeedback.xswitch_n_sum.msky130_fd_pr__nfet_01v8_lvt[ibs] - 1e-12 * @m.xinteg.xfeedback.xswitch_n_sum.msky130_fd_pr__nfet_01v8_lvt[vbs]
+let switch_p_junction = @m.xinteg.xfeedback.xswitch_p_sum.msky130_fd_pr__pfet_01v8_lvt[ibs] - 1e-12 * @m.xinteg.xfeedback.xswitch_p_sum.msky130_fd_pr__pfet_01v8_lvt[vbs]
+let switch = abs(switch_n) + abs(switch_n_junction) + abs(switch_p) + abs(switch_p_junction)
+let leak = clamp + switch
 let swing = v(out) - v(vref)
 
-meas tran out_top avg v(out) from=249u to=250u
-meas tran out_bottom avg v(out) from=389u to=390u
+* from 5 us after each overdrive, the recovery time, until OUT passes VREF
+meas tran supply avg v(vdd) from=0 to=1u
+let top = supply - 0.3
+meas tran out_top avg v(out) from=49u to=50u
+meas tran out_bottom avg v(out) from=159u to=160u
 let t_down = 0
 let t_up = 0
-meas tran t_down when swing=0 fall=1 from=255u to=350u
-meas tran t_up when swing=0 rise=1 from=395u to=490u
-if t_down > 255u & t_up > 395u & out_top > top & out_bottom < 0.3
-  meas tran sweep_top max leak from=255u to=$&t_down
-  meas tran sweep_bottom max leak from=395u to=$&t_up
+meas tran t_down when swing=0 fall=1 from=75u to=120u
+meas tran t_up when swing=0 rise=1 from=185u to=230u
+if t_down > 75u & t_up > 185u & out_top > top & out_bottom < 0.3
+  meas tran sweep_top max leak from=55u to=$&t_down
+  meas tran sweep_bottom max leak from=165u to=$&t_up
+  meas tran clamp_top max clamp from=55u to=$&t_down
+  meas tran clamp_bottom max clamp from=165u to=$&t_up
+  meas tran switch_top max switch from=55u to=$&t_down
+  meas tran switch_bottom max switch from=165u to=$&t_up
   let sweep_top_pa = sweep_top * 1e12
   let sweep_bottom_pa = sweep_bottom * 1e12
-  let clamp_leak_pa = max(max(clamp_bottom_pa, clamp_top_pa), max(sweep_top_pa, sweep_bottom_pa))
+  let clamp_pa = max(clamp_top, clamp_bottom) * 1e12
+  let switch_pa = max(switch_top, switch_bottom) * 1e12
+  let leak_pa = max(sweep_top_pa, sweep_bottom_pa)
   echo "out_top_v = $&out_top"
   echo "out_bottom_v = $&out_bottom"
   echo "sweep_top_pa = $&sweep_top_pa"
   echo "sweep_bottom_pa = $&sweep_bottom_pa"
-  echo "clamp_leak_pa = $&clamp_leak_pa"
+  echo "clamp_pa = $&clamp_pa"
+  echo "switch_pa = $&switch_pa"
+  echo "leak_pa = $&leak_pa"
 else
   echo "error: OUT not at a rail after an overdrive, or not back through VREF"
 end

@@ -20,15 +20,28 @@ Xsample VDD VSS OUT SAMPLE HOLD wacmul_integ_sample
 Xcap OUT SUM sky130_fd_pr__cap_mim_m3_1 W={integ_cap_w} L={integ_cap_l} MF=1
 
 * reset switch, closed while RST is high
-* lvt devices, because standard ones are nearly off with the channel at VREF at slow
-* W=1 L=0.15 nfet, a few kOhm at slow and well under 1 fC of charge injection
-Xswn OUT RST SUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-* W=2 at the kit minimum L=0.35, similar resistance near the top of the range
-Xswp OUT rst_b SUM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* lvt devices, because standard ones are nearly off with the channel at VREF at slow.
+* Each side is two halves in series whose middle is tied to the rail that turns the inner half hard off
+* while open. A single lvt pair leaks up to a few nA into SUM with OUT within 0.2 V of a rail, since
+* its gate is then at its source.
 
-* rst_b, minimum inverter for two switch gates
+* n side, W=2 L=0.15 halves, a few kOhm in series at slow
+Xswitch_n_out OUT RST n_middle VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+Xswitch_n_sum n_middle RST SUM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+Xtie_n n_middle RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+
+* p side, W=4 halves at the kit minimum L=0.35, similar resistance near the top of the range
+Xswitch_p_out OUT rst_b p_middle VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Xswitch_p_sum p_middle rst_b SUM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Xtie_p p_middle rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+
+* rst_b, minimum inverter for the p side and its tie
 Xinvn rst_b RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 Xinvp rst_b RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1

@@ -44,7 +44,7 @@ T {copy of the excess} 1010 1672 0 0 0.15 0.15 {}
 T {pmos diode of the excess, near vdd while idle} 1010 1328 0 0 0.15 0.15 {}
 T {four times the excess, OUT to sum} 1520 1200 0 0 0.15 0.15 {}
 T {takes the reference less the replica once msink leaves saturation} 1160 1750 0 0 0.15 0.15 {}
-T {eight times the excess, sum to OUT} 1520 1740 0 0 0.15 0.15 {}
+T {four times the excess, sum to OUT, so that its leakage near ground stays under 10 pA at fast} 1520 1740 0 0 0.15 0.15 {}
 N -40 420 40 420 {lab=IB}
 N 40 420 120 420 {lab=IB}
 N 120 420 260 420 {lab=IB}
@@ -298,7 +298,8 @@ N 960 1360 1000 1360 {lab=excess_high}
 N 1000 1330 1000 1360 {lab=excess_high}
 N 1000 1360 1000 1390 {lab=excess_high}
 N 1000 1390 1000 1570 {lab=excess_high}
-N 1000 1390 1480 1390 {lab=excess_high}
+N 1000 1390 1360 1390 {lab=excess_high}
+N 1360 1390 1480 1390 {lab=excess_high}
 N 1480 1390 1660 1390 {lab=excess_high}
 N 1660 1390 1840 1390 {lab=excess_high}
 N 1840 1390 2020 1390 {lab=excess_high}
@@ -338,18 +339,10 @@ N 1340 1510 1440 1510 {lab=excess_low}
 N 1440 1510 1620 1510 {lab=excess_low}
 N 1620 1510 1800 1510 {lab=excess_low}
 N 1800 1510 1980 1510 {lab=excess_low}
-N 1980 1510 2160 1510 {lab=excess_low}
-N 2160 1510 2340 1510 {lab=excess_low}
-N 2340 1510 2520 1510 {lab=excess_low}
-N 2520 1510 2700 1510 {lab=excess_low}
 N 1440 1450 1520 1450 {lab=INN}
 N 1520 1450 1700 1450 {lab=INN}
 N 1700 1450 1880 1450 {lab=INN}
 N 1880 1450 2060 1450 {lab=INN}
-N 2060 1450 2240 1450 {lab=INN}
-N 2240 1450 2420 1450 {lab=INN}
-N 2420 1450 2600 1450 {lab=INN}
-N 2600 1450 2780 1450 {lab=INN}
 N 1480 1600 1440 1600 {lab=excess_low}
 N 1440 1600 1440 1510 {lab=excess_low}
 N 1520 1570 1520 1450 {lab=INN}
@@ -374,38 +367,9 @@ N 2060 1570 2060 1450 {lab=INN}
 N 2060 1630 2060 1720 {lab=OUT}
 N 2060 1600 2070 1600 {lab=VSS}
 N 2070 1600 2070 1640 {lab=VSS}
-N 2200 1600 2160 1600 {lab=excess_low}
-N 2160 1600 2160 1510 {lab=excess_low}
-N 2240 1570 2240 1450 {lab=INN}
-N 2240 1630 2240 1720 {lab=OUT}
-N 2240 1600 2250 1600 {lab=VSS}
-N 2250 1600 2250 1640 {lab=VSS}
-N 2380 1600 2340 1600 {lab=excess_low}
-N 2340 1600 2340 1510 {lab=excess_low}
-N 2420 1570 2420 1450 {lab=INN}
-N 2420 1630 2420 1720 {lab=OUT}
-N 2420 1600 2430 1600 {lab=VSS}
-N 2430 1600 2430 1640 {lab=VSS}
-N 2560 1600 2520 1600 {lab=excess_low}
-N 2520 1600 2520 1510 {lab=excess_low}
-N 2600 1570 2600 1450 {lab=INN}
-N 2600 1630 2600 1720 {lab=OUT}
-N 2600 1600 2610 1600 {lab=VSS}
-N 2610 1600 2610 1640 {lab=VSS}
-N 2740 1600 2700 1600 {lab=excess_low}
-N 2700 1600 2700 1510 {lab=excess_low}
-N 2780 1570 2780 1450 {lab=INN}
-N 2780 1630 2780 1720 {lab=OUT}
-N 2780 1600 2790 1600 {lab=VSS}
-N 2790 1600 2790 1640 {lab=VSS}
 N 1520 1720 1700 1720 {lab=OUT}
 N 1700 1720 1880 1720 {lab=OUT}
 N 1880 1720 2060 1720 {lab=OUT}
-N 2060 1720 2240 1720 {lab=OUT}
-N 2240 1720 2420 1720 {lab=OUT}
-N 2420 1720 2600 1720 {lab=OUT}
-N 2600 1720 2780 1720 {lab=OUT}
-N 2780 1720 2880 1720 {lab=OUT}
 N 1940 0 1910 0 {lab=first}
 N 1910 0 1910 -80 {lab=first}
 N 1980 0 1980 -30 {lab=VDD}
@@ -440,6 +404,11 @@ N 3800 470 3800 200 {lab=OUT}
 N 3760 500 3760 580 {lab=IB}
 N 3800 500 3800 530 {lab=VSS}
 N 3800 530 3800 550 {lab=VSS}
+N 2060 1720 2880 1720 {lab=OUT}
+N 1360 1330 1360 1390 {lab=excess_high}
+N 1360 1300 1360 1270 {lab=VDD}
+N 1360 1270 1360 1250 {lab=VDD}
+N 1320 1300 1290 1300 {lab=clamp_bias}
 C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MB0 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 500 0 0 {name=MB1 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 500 0 0 {name=MTAIL0 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -489,10 +458,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=MCLAMPLOW0 W=0.42 L=0.5 nf=1 
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=MCLAMPLOW1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 1600 0 0 {name=MCLAMPLOW2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 1600 0 0 {name=MCLAMPLOW3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 1600 0 0 {name=MCLAMPLOW4 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=MCLAMPLOW5 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 1600 0 0 {name=MCLAMPLOW6 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 1600 0 0 {name=MCLAMPLOW7 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 760 1300 0 0 {name=MREPHIGH W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1800 0 0 {name=MREFHIGH W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 1 {name=MEXCESSHIGH W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -502,6 +467,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MCLAMPHIGH0 W=0.5 L=1 nf=1 mu
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1300 0 0 {name=MCLAMPHIGH1 W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 1300 0 0 {name=MCLAMPHIGH2 W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 1300 0 0 {name=MCLAMPHIGH3 W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1300 0 0 {name=MRELEASEHIGH W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {capa.sym} 3900 230 0 0 {name=CW1 value=3f m=1}
 C {capa.sym} 1200 150 0 0 {name=CW2 value=2f m=1}
 C {iopin.sym} -200 -260 0 0 {name=p1 lab=VDD}
@@ -564,15 +530,14 @@ C {lab_pin.sym} 2070 1340 2 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 2880 1240 2 0 {name=l51 lab=OUT}
 C {lab_pin.sym} 1340 1650 2 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 1200 1510 0 0 {name=l53 lab=excess_low}
+C {lab_pin.sym} 1360 1250 2 0 {name=l1008 lab=VDD}
+C {lab_pin.sym} 1290 1300 0 0 {name=l1009 lab=clamp_bias}
+C {lab_wire.sym} 150 1450 0 0 {name=l1010 sig_type=std_logic lab=clamp_bias}
 C {lab_pin.sym} 1440 1450 0 0 {name=l54 lab=INN}
 C {lab_pin.sym} 1530 1640 2 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1710 1640 2 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 1890 1640 2 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 2070 1640 2 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 2250 1640 2 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 2430 1640 2 0 {name=l60 lab=VSS}
-C {lab_pin.sym} 2610 1640 2 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 2790 1640 2 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 1980 -50 2 0 {name=l1000 lab=VDD}
 C {lab_pin.sym} 2120 -50 2 0 {name=l1001 lab=VDD}
 C {lab_pin.sym} 3100 550 2 0 {name=l1002 lab=VSS}
