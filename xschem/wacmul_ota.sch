@@ -43,8 +43,12 @@ T {takes the replica beyond the reference once mdrive leaves saturation} 690 171
 T {copy of the excess} 1010 1672 0 0 0.15 0.15 {}
 T {pmos diode of the excess, near vdd while idle} 1010 1328 0 0 0.15 0.15 {}
 T {four times the excess, OUT to sum} 1520 1200 0 0 0.15 0.15 {}
+T {release, 20 nA: the gates reach vdd} 1060 1405 0 0 0.15 0.15 {}
+T {as soon as the excess stops} 1060 1420 0 0 0.15 0.15 {}
 T {takes the reference less the replica once msink leaves saturation} 1160 1750 0 0 0.15 0.15 {}
-T {four times the excess, sum to OUT, so that its leakage near ground stays under 10 pA at fast} 1520 1740 0 0 0.15 0.15 {}
+T {four times the excess, sum to OUT} 1520 1740 0 0 0.15 0.15 {}
+T {four long units and a long diode: the mirror keeps the clamp current, and the idle units} 1520 1765 0 0 0.15 0.15 {}
+T {leak a quarter as much near ground (under 3 pA at fast)} 1520 1780 0 0 0.15 0.15 {}
 N -40 420 40 420 {lab=IB}
 N 40 420 120 420 {lab=IB}
 N 120 420 260 420 {lab=IB}
@@ -453,11 +457,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MREPLOW W=0.42 L=4 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 460 1600 0 0 {name=MDIODELOW W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 280 1600 0 1 {name=MCOPYLOW W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1300 0 0 {name=MREFLOW W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1600 0 0 {name=MEXCESSLOW W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=MCLAMPLOW0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=MCLAMPLOW1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 1600 0 0 {name=MCLAMPLOW2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 1600 0 0 {name=MCLAMPLOW3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1600 0 0 {name=MEXCESSLOW W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=MCLAMPLOW0 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=MCLAMPLOW1 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 1600 0 0 {name=MCLAMPLOW2 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 1600 0 0 {name=MCLAMPLOW3 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 760 1300 0 0 {name=MREPHIGH W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1800 0 0 {name=MREFHIGH W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 1 {name=MEXCESSHIGH W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
