@@ -30,6 +30,7 @@ Xswitch_n_out OUT RST n_middle VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 Xswitch_n_sum n_middle RST SUM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* minimum tie, which only has to carry the outer half's leakage
 Xtie_n n_middle RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
@@ -38,6 +39,7 @@ Xswitch_p_out OUT rst_b p_middle VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 Xswitch_p_sum p_middle rst_b SUM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+* minimum tie
 Xtie_p p_middle rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
