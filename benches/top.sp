@@ -30,7 +30,11 @@ Vclk clk 0 pulse(0 {vdd} 975n 50n 50n 450n 1u)
 Vrst rst_n 0 pwl(0 0 60.5u 0 60.505u {vdd})
 
 * calibration logic in d_cosim, the routed gate netlist in the kit's cell models
-Aadc [clk rst_n comp] [d_clk d_rst_n d_comp] adc_logic
+* one threshold for the clock, which a 50 ns edge would otherwise carry through unknown, and the RTL
+* takes 0 to unknown to 1 as two rising edges
+Aclk_bridge [clk] [d_clk] clock_bridge
+.model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+Aadc [rst_n comp] [d_rst_n d_comp] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/3} in_high={2*vdd/3} rise_delay=1n fall_delay=1n)
 Acal [d_clk d_rst_n d_comp] [d_comp_invalid d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zero d_half d_int_rst
 + d_sample d_comp_clk d_done] cal
