@@ -60,15 +60,22 @@ Xcomp vdd 0 read hold clk_idle comp wacmul_comp
 tran 10n 200u 0 100n
 
 * recovery, counted from the start of the falling input edge
+* SUM still outside 1 mV at the end of the run, or not read at all, gives no figure
 meas tran reset_level avg v(sum) from=89u to=90u
 let deviation = abs(v(sum) - reset_level)
 let t_back = 130e-6
+let deviation_end = 1
 meas tran deviation_max max deviation from=130u to=200u
-if deviation_max > 1m
-  meas tran t_back when deviation=1m cross=last from=130u to=200u
+meas tran deviation_end find deviation at=200u
+if deviation_end > 1m
+  echo "error: SUM not read, or not back within 1 mV of its reset level by 200 us"
+else
+  if deviation_max > 1m
+    meas tran t_back when deviation=1m cross=last from=130u to=200u
+  end
+  let recovery_us = (t_back - 130e-6) * 1e6
+  echo "recovery_us = $&recovery_us"
 end
-let recovery_us = (t_back - 130e-6) * 1e6
-echo "recovery_us = $&recovery_us"
 
 * clamp current into sum where OUT crosses the ends of the used swing
 * the four low units and the four high units are identical, so one of each is read and scaled;
