@@ -29,8 +29,8 @@ Vgate g s pwl(0 0 51u 0 51.1u {sqrt(spike/100)} 53.9u {sqrt(spike/100)} 54u 0
 + 214u 0 214.1u {sqrt(spike/100)} 220u {sqrt(spike/100)} 220.1u 0)
 .ends
 
-* the clamps run with the drain junction 1 V reversed, the switches from their drain with
-* the source junction 1 V reversed
+* the clamps run with the drain junction 1 V reversed; the switches run backwards with the drain at
+* the bulk and the source 1 V reversed, so their [id] is the channel alone and negative
 .subckt toy_nfet d s b params: top=0 bottom=0
 Xgate g s toy_gate top={top} bottom={bottom}
 Msky130_fd_pr__nfet_01v8 d g s b toy_n w=1u l=1u
