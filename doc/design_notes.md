@@ -154,7 +154,7 @@ The design uses the last. MREPLOW and MREPHIGH copy the gate drive of MDRIVE. Wh
 
 **The read path lagged OUT.** READ followed OUT through 2 MOhm and 1 pF and HOLD through 150 kOhm and 1 pF, so a ripple on OUT was read differently at the sample and at the strobe, and the window from sample to strobe was 47.5 us, an odd number of half cycles. Both inputs now sit behind 80 kOhm of res_high_po and 0.5 pF. The time constant is 0.044, 0.054 and 0.035 us on READ and 0.048, 0.091 and 0.036 us on HOLD with its switch, at VREF in reset, at typical, slow and fast, and the phase margin is 65.9, 67.5 and 64.8 degrees with settling in 1.46, 1.66 and 1.12 us (`ota_loop`, no mismatch, with AC lines added in a scratch copy for the time constants). A sample switch of W = 4 with a W = 2 dummy left 2.4 mV of injection on the 0.5 pF hold at fast, so the switch stays W = 2 with a W = 1 dummy. The strobe is taken on the falling edge, like the end of the sample, so the window is 48 us, and the decision is read on the next rising edge. With five mismatch samples at each corner the read-path offset is -0.075 to +0.085 nA at typical, -0.105 to +0.095 nA at slow and -0.075 to +0.075 nA at fast (`comp_offset`).
 
-**Open: leakage near the top rail.** After an overdrive to the top rail the lvt pfet of the reset switch, its gate at VDD, leaks into SUM once OUT is within about 0.1 V of VDD. In a run of `integ_rail_leak` (typical, schematic) it carried 863 pA at OUT = 1.745 V and 356 pA at 1.716 V, while the clamp carried 13 pA falling to 0.06 pA. The worst over the swing is 916 pA at typical, 64 pA at slow and 7.3 nA at fast. At the bottom rail the lvt nfet leaks 0.77 pA at typical and 53 pA at fast. A reset switch in two halves with the middle tied to VREF while open moved the leak into VREF, which rose 60 mV at fast, and the reset had not settled after 6 us, so it was not kept. Left to try: a stiff mid-level for that tie, standard-threshold devices on OUT's side, or keeping OUT about 0.25 V from the rails.
+**Leakage near the rails after an overdrive.** After an overdrive to the top rail the lvt pfet of the reset switch, its gate at VDD, leaked into SUM once OUT was within about 0.1 V of VDD: 863 pA at OUT = 1.745 V at typical, and 916 pA, 64 pA and 7.3 nA at worst over the swing at typical, slow and fast (`integ_rail_leak`, schematic). A switch in two halves with the middle tied to VREF while open moved the leak into VREF, which rose 60 mV at fast, and the reset had not settled after 6 us. The reset switch is now two halves in series on each side, twice as wide so that the closed resistance is unchanged, and while it is open the middle of the nfet side is tied to VDD and the middle of the pfet side to VSS by minimum standard-threshold devices. The inner halves then see about -0.9 V of gate drive, and the outer halves leak into the rails. Nothing is tied to VREF. With the switch fixed, the clamp itself carried 38, 38 and 51 pA 5 us after an overdrive at typical, slow and fast. On the high side the clamp's gate node had only its diode to pull it back to VDD, so a release pfet of 0.42/8 on the clamp bias now carries about 20 nA while the clamp holds and about 5 pA while it is idle. On the low side the idle nfet clamp leaked at fast through a gate about one thermal voltage above ground, so it is four units of L = 4 in place of eight of L = 0.5, with its diode scaled to keep the clamp current. A 16 nA sink on the clamp node let the low clamp hold only 0.23 nA of a 56 nA overdrive, a second replica copy slowed the recovery at slow to 59 us, and a thick-oxide clamp device leaked about 99 pA at zero gate voltage at fast. The bench now rests 20 us at 4 nA away from the rail after each overdrive, because the untrimmed core and DAC leave up to 1.6 nA at fast, which held OUT against the rail and read as clamp current. The leakage into SUM over the whole swing is now 0.046, 0.0011 and 3.3 pA at typical, slow and fast (`signoff sim signoff/wacmul.toml integ_rail_leak --corner typical,slow,fast`, schematic, no mismatch), and 2.75 pA at fast with 20 ns steps in place of 100 ns. The overdrive recovery is 2.06, 2.85 and 1.56 us, the clamp leakage at the ends of the used swing 0.005, 0.0001 and 0.57 pA, the phase margin 64.3 degrees and the settling 1.71 us at worst, and the read-path offset -0.175 to +0.095 nA over five samples at each corner, in the same runs.
 
 ## Crossing corners
 
