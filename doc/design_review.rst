@@ -355,10 +355,10 @@ review of the specification as built and from runs at its limits.
    * - R38
      - A clean-clone CI took 230 minutes of CPU on eight cores.
      - high
-     - The whole-circuit deck runs with trtol at its default, KLU and gear, and its clock starts a cycle before
-       the reset release (663 s to about 260 s at typical). The core grids are stepped transients, which
-       need no gmin stepping at each point (280 s to 51 s). ``core_thd`` and ``integ_overdrive`` take
-       longer steps.
+     - The whole-circuit deck runs with trtol at its default, KLU and gear, and its clock drives the logic's
+       bridge alone with 50 ns edges under a 200 ns step limit (about 60,400 to 40,600 Newton iterations at
+       typical). The core grids are stepped transients, which need no gmin stepping at each point (280 s
+       to 51 s). ``core_thd``, ``integ_overdrive`` and ``comp_offset`` take longer steps.
      - The CPU time that ``.ci/run`` prints.
    * - R39
      - The extracted core's offset spread seemed twice the schematic's.
@@ -378,7 +378,10 @@ review of the specification as built and from runs at its limits.
    * - R45
      - After an overdrive to the top rail the offset read 0.84 nA falling to 0.40 nA.
      - medium
-     - The leakage is the reset switch's lvt pfet, not the clamp: 863 pA at OUT = 1.745 V at typical, 916 pA,
-       64 pA and 7.3 nA at worst over the swing at typical, slow and fast. A split switch tied to VREF
-       moved the leak into VREF and was not kept. No fix is built.
-     - ``integ_rail_leak`` (outside CI), listed as ``rail_leakage``.
+     - The leakage was the reset switch's lvt pfet (916 pA, 64 pA and 7.3 nA at worst over the swing at
+       typical, slow and fast), and with it fixed the clamp's own idle current (38 to 51 pA). The reset
+       switch is two halves in series on each side, with the middles tied to the far rail while open. The
+       high clamp has a release device on its gate node, and the low clamp is four units of L = 4.
+     - The project's row ``rail_leakage`` (at most 10 pA over the whole swing after an overdrive, every
+       corner): 0.046, 0.0011 and 3.3 pA (``integ_rail_leak``, schematic). ``integ_recovery`` and
+       ``clamp_leakage`` hold. Known-answer tests on level 1 toys cover the bench's figure.
