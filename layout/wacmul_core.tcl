@@ -242,12 +242,16 @@ foreach group {{MK1_1 MK2_1 s1_lb s1_mk} {MK1_2 MK2_2 s2_lb s2_mk} {MIB1 MIB2 IB
 }
 set row_y [channel [row VSS $devices]]
 
-# output fold, cascode biases and the zero inverter
+# output fold with its cascodes outside the four fold units, cascode biases and the zero inverter
 set devices {
-    {MFO1 nfet 0.5 20 1 fold VSS OUT}
-    {MF1 nfet 0.5 20 1 fold VSS fold}
-    {MF2 nfet 0.5 20 1 fold VSS fold}
-    {MFO2 nfet 0.5 20 1 fold VSS OUT}
+    {MFOC1 nlvt 4 0.5 1 fold fo_m1 OUT}
+    {MFC1 nlvt 4 0.5 1 fold f_m1 fold}
+    {MFO1 nfet 0.5 20 1 fold VSS fo_m1}
+    {MF1 nfet 0.5 20 1 fold VSS f_m1}
+    {MF2 nfet 0.5 20 1 fold VSS f_m2}
+    {MFO2 nfet 0.5 20 1 fold VSS fo_m2}
+    {MFC2 nlvt 4 0.5 1 fold f_m2 fold}
+    {MFOC2 nlvt 4 0.5 1 fold fo_m2 OUT}
     {MCPB1 nfet 1 20 1 IB cpb_mid vcp}
     {MCPB2 nfet 1 20 1 IB VSS cpb_mid}
     {MCN nlvt 0.5 8 1 vcn VSS vcn}
@@ -274,19 +278,23 @@ foreach input {1 2} {
     set row_y [channel [row VDD $devices]]
 }
 
-# pmos master, IB into OUT, loop bias diodes and feeds
+# pmos master, IB into OUT with its cascodes, loop bias diodes with theirs, and feeds
 set devices {
-    {MREF1 pfet 2 20 1 bias_p VDD OUT}
+    {MREFC1 plvt 8 1 1 vcp r_m1 OUT}
+    {MREF1 pfet 2 20 1 bias_p VDD r_m1}
     {MBP1 pfet 2 20 1 bias_p VDD bias_p}
     {MCP pfet 2 20 1 bias_p VDD vcn}
     {MBP2 pfet 2 20 1 bias_p VDD bias_p}
-    {MREF2 pfet 2 20 1 bias_p VDD OUT}
+    {MREF2 pfet 2 20 1 bias_p VDD r_m2}
+    {MREFC2 plvt 8 1 1 vcp r_m2 OUT}
 }
 foreach squarer {1 2 3} {
     set s s$squarer
     lappend devices \
         [list MQA$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_ka] \
-        [list MP$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_lb] \
+        [list MPCA$squarer plvt 8 1 1 ${s}_ga ${s}_pm ${s}_lb] \
+        [list MP$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_pm] \
+        [list MPCB$squarer plvt 8 1 1 ${s}_gc ${s}_pm ${s}_lb] \
         [list MQB$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_kc]
 }
 set row_y [channel [row VDD $devices]]

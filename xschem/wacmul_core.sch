@@ -17,7 +17,7 @@ C {ipin.sym} -400 -160 0 0 {name=p3 lab=IN1}
 C {ipin.sym} -400 -130 0 0 {name=p4 lab=IN2}
 C {ipin.sym} 600 20 0 0 {name=p5 lab=ZERO}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=IB}
-C {opin.sym} 1600 40 0 0 {name=p7 lab=OUT}
+C {opin.sym} 2000 40 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MIB1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {terminates IB, 80 um2 for matching, moderate inversion at slow} -170 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} -180 100 2 0 {name=l1 lab=VSS}
@@ -112,56 +112,73 @@ N 720 -30 720 20 {lab=zero_b}
 N 720 20 720 70 {lab=zero_b}
 N 720 20 780 20 {lab=zero_b}
 C {lab_pin.sym} 780 20 2 0 {name=l32 lab=zero_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MF1 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fold diode, strong inversion, 10 um2 keeps its pole fast} 880 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 100 2 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 1020 130 2 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MF2 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 100 2 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 1120 130 2 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MFO1 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sinks T1 + T2 from OUT} 1230 160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 100 2 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 1220 130 2 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MFO2 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 100 2 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1320 130 2 0 {name=l40 lab=VSS}
-N 1020 70 1020 40 {lab=fold}
-N 1120 70 1120 40 {lab=fold}
-N 1020 40 1120 40 {lab=fold}
-N 1120 40 1140 40 {lab=fold}
-N 1140 40 1140 200 {lab=fold}
+T {fold diodes MF and copies MFO: standard vt 0.5/20, strong inversion, 10 um2 keeps the fold pole fast} 880 -160 0 0 0.15 0.15 {}
+T {cascodes MFC and MFOC: lvt 4/0.5, gates on fold, so every fold drain sits at fold - VGS, 0.32 to 0.40 V} 880 -140 0 0 0.15 0.15 {}
+T {small gates keep the fold pole, wide for drain room over VDSAT at fast} 880 -120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MF1 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 200 2 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 1020 230 2 0 {name=l34 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 200 0 0 {name=MF2 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 200 2 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 1180 230 2 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 200 0 0 {name=MFO1 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 200 2 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 1340 230 2 0 {name=l38 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 200 0 0 {name=MFO2 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 200 2 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1500 230 2 0 {name=l40 lab=VSS}
+T {fold diode 0.5/20} 1030 250 0 0 0.15 0.15 {}
+T {copy 0.5/20, sinks T1 + T2 from OUT} 1350 250 0 0 0.15 0.15 {}
+N 1020 130 1020 170 {lab=fold_m1}
+N 1180 130 1180 170 {lab=fold_m2}
+N 1340 130 1340 170 {lab=out_m1}
+N 1500 130 1500 170 {lab=out_m2}
 N 980 100 960 100 {lab=fold}
+N 980 200 960 200 {lab=fold}
 N 960 100 960 200 {lab=fold}
-N 1080 100 1060 100 {lab=fold}
-N 1060 100 1060 200 {lab=fold}
-N 1180 100 1160 100 {lab=fold}
-N 1160 100 1160 200 {lab=fold}
-N 1280 100 1260 100 {lab=fold}
-N 1260 100 1260 200 {lab=fold}
-N 960 200 1060 200 {lab=fold}
-N 1060 200 1140 200 {lab=fold}
-N 1140 200 1160 200 {lab=fold}
-N 1160 200 1260 200 {lab=fold}
+N 960 200 960 290 {lab=fold}
+N 1140 100 1120 100 {lab=fold}
+N 1140 200 1120 200 {lab=fold}
+N 1120 100 1120 200 {lab=fold}
+N 1120 200 1120 290 {lab=fold}
+N 1300 100 1280 100 {lab=fold}
+N 1300 200 1280 200 {lab=fold}
+N 1280 100 1280 200 {lab=fold}
+N 1280 200 1280 290 {lab=fold}
+N 1460 100 1440 100 {lab=fold}
+N 1460 200 1440 200 {lab=fold}
+N 1440 100 1440 200 {lab=fold}
+N 1440 200 1440 290 {lab=fold}
+N 960 290 1120 290 {lab=fold}
+N 1120 290 1250 290 {lab=fold}
+N 1250 290 1280 290 {lab=fold}
+N 1280 290 1440 290 {lab=fold}
+N 1020 70 1020 40 {lab=fold}
+N 1180 70 1180 40 {lab=fold}
+N 1020 40 1180 40 {lab=fold}
+N 1180 40 1250 40 {lab=fold}
+N 1250 40 1250 290 {lab=fold}
 N 1020 40 980 40 {lab=fold}
-C {lab_pin.sym} 980 40 0 0 {name=l41 lab=fold}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=MREF1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {IB into OUT} 1430 -120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 -90 2 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 1420 -60 2 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 1380 -60 0 0 {name=l44 lab=bias_p}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=MREF2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -90 2 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 1520 -60 2 0 {name=l46 lab=VDD}
-C {lab_pin.sym} 1480 -60 0 0 {name=l47 lab=bias_p}
-N 1220 70 1220 40 {lab=OUT}
-N 1320 70 1320 40 {lab=OUT}
-N 1220 40 1320 40 {lab=OUT}
-N 1320 40 1420 40 {lab=OUT}
-N 1420 -30 1420 40 {lab=OUT}
-N 1420 40 1520 40 {lab=OUT}
-N 1520 -30 1520 40 {lab=OUT}
-N 1520 40 1600 40 {lab=OUT}
+C {lab_pin.sym} 980 40 0 0 {name=l47 lab=fold}
+T {IB into OUT: MREF 2/20 as the master MBP} 1680 -230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -140 0 0 {name=MREF1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -170 2 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1720 -140 2 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 1680 -140 0 0 {name=l43 lab=bias_p}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -140 0 0 {name=MREF2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -170 2 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 1880 -140 2 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 1840 -140 0 0 {name=l46 lab=bias_p}
+N 1720 -110 1720 -70 {lab=ref_m1}
+N 1880 -110 1880 -70 {lab=ref_m2}
+N 1340 70 1340 40 {lab=OUT}
+N 1500 70 1500 40 {lab=OUT}
+N 1340 40 1500 40 {lab=OUT}
+N 1500 40 1720 40 {lab=OUT}
+N 1720 -10 1720 40 {lab=OUT}
+N 1720 40 1880 40 {lab=OUT}
+N 1880 -10 1880 40 {lab=OUT}
+N 1880 40 2000 40 {lab=OUT}
 C {wacmul_input.sym} 0 500 0 0 {name=Xin1}
 C {lab_pin.sym} -60 380 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} -60 620 0 0 {name=l49 lab=VSS}
@@ -215,3 +232,24 @@ C {lab_pin.sym} 880 630 0 0 {name=l79 lab=IB}
 C {lab_pin.sym} 880 670 0 0 {name=l80 lab=vcn}
 C {lab_pin.sym} 880 710 0 0 {name=l81 lab=vcp}
 C {lab_pin.sym} 1120 650 2 0 {name=l82 lab=OUT}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MFC1 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode 4/0.5} 1030 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 100 2 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 100 0 0 {name=MFC2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode 4/0.5} 1190 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1180 100 2 0 {name=l101 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 100 0 0 {name=MFOC1 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode 4/0.5} 1350 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1340 100 2 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 100 0 0 {name=MFOC2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode 4/0.5} 1510 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 100 2 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -40 0 0 {name=MREFC1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode 8/1} 1730 -95 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1720 -40 2 0 {name=l104 lab=VDD}
+C {lab_pin.sym} 1680 -40 0 0 {name=l105 lab=vcp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -40 0 0 {name=MREFC2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode 8/1} 1890 -95 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1880 -40 2 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 1840 -40 0 0 {name=l107 lab=vcp}
+T {MREFC: lvt 8/1 as MOC, gates on vcp, hold the MREF drains 0.25 to 0.32 V below VDD} 1680 -210 0 0 0.15 0.15 {}

@@ -180,12 +180,19 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=MP W=0.5 L=10 nf=1 mult=1 ad=
 T {loop bias diode, small gate for a fast bias loop} 1030 -350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -360 2 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1020 -390 2 0 {name=l41 lab=VDD}
-N 1020 -330 1020 -280 {lab=loop_bias}
+N 1020 -330 1020 -310 {lab=pm}
+N 1020 -310 1020 -290 {lab=pm}
+N 1020 -310 1160 -310 {lab=pm}
+N 1160 -310 1160 -290 {lab=pm}
 N 820 -280 960 -280 {lab=loop_bias}
-N 960 -280 1020 -280 {lab=loop_bias}
+N 960 -280 960 -200 {lab=loop_bias}
+N 960 -200 1020 -200 {lab=loop_bias}
+N 1020 -230 1020 -200 {lab=loop_bias}
+N 1160 -230 1160 -200 {lab=loop_bias}
+N 1020 -200 1160 -200 {lab=loop_bias}
 N 980 -360 960 -360 {lab=loop_bias}
 N 960 -360 960 -280 {lab=loop_bias}
-C {lab_pin.sym} 1020 -280 2 0 {name=l42 lab=loop_bias}
+C {lab_pin.sym} 1160 -200 2 0 {name=l42 lab=loop_bias}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -460 0 0 {name=MO1 W=8 L=16 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {unit of the T diode} 1230 -470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -460 2 0 {name=l43 lab=VDD}
@@ -215,3 +222,13 @@ N 1220 -330 1220 -300 {lab=TOUT}
 N 1420 -330 1420 -300 {lab=TOUT}
 N 1220 -300 1420 -300 {lab=TOUT}
 N 1420 -300 1500 -300 {lab=TOUT}
+C {lab_pin.sym} 160 -60 0 0 {name=l61 lab=a}
+C {lab_pin.sym} 560 -60 0 0 {name=l62 lab=b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -260 0 0 {name=MPCA W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -260 2 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 980 -260 0 0 {name=l64 lab=a}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -260 0 0 {name=MPCB W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 -260 2 0 {name=l65 lab=VDD}
+C {lab_pin.sym} 1120 -260 0 0 {name=l66 lab=b}
+T {MPCA, MPCB: cascodes of the diode, lvt 8/1, gates on a and b,} 1230 -270 0 0 0.15 0.15 {}
+T {hold MP's drain at the MQA and MQB drain level at every supply} 1230 -255 0 0 0.15 0.15 {}
