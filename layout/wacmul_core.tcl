@@ -259,17 +259,21 @@ set devices {
 }
 set row_y [channel [row VSS $devices]]
 
-# input bias cancellers, mirrored about the row centre
+# input bias cancellers with their cascodes at the ends, mirrored about the row centre
 foreach input {1 2} {
     set i i$input
     set own [squarer_input $input]
     set devices {}
     foreach unit {1 2} {
         set half [list \
-            [list MPI${unit}_$input pfet 2 20 1 bias_p VDD ${i}_vin] \
-            [list MRO${unit}_$input pfet 2 20 1 bias_p VDD $own] \
-            [list MR3${unit}_$input pfet 2 20 1 bias_p VDD x3] \
-            [list MPD${unit}_$input pfet 2 20 1 bias_p VDD ${i}_dummy]]
+            [list MPIC${unit}_$input plvt 8 1 1 vcp ${i}_pi$unit ${i}_vin] \
+            [list MROC${unit}_$input plvt 8 1 1 vcp ${i}_ro$unit $own] \
+            [list MR3C${unit}_$input plvt 8 1 1 vcp ${i}_r3$unit x3] \
+            [list MPDC${unit}_$input plvt 8 1 1 vcp ${i}_pd$unit ${i}_dummy] \
+            [list MPI${unit}_$input pfet 2 20 1 bias_p VDD ${i}_pi$unit] \
+            [list MRO${unit}_$input pfet 2 20 1 bias_p VDD ${i}_ro$unit] \
+            [list MR3${unit}_$input pfet 2 20 1 bias_p VDD ${i}_r3$unit] \
+            [list MPD${unit}_$input pfet 2 20 1 bias_p VDD ${i}_pd$unit]]
         if {$unit == 2} {
             set half [lreverse $half]
         }

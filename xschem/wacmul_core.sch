@@ -253,3 +253,5 @@ T {cascode 8/1} 1890 -95 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1880 -40 2 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 1840 -40 0 0 {name=l107 lab=vcp}
 T {MREFC: lvt 8/1 as MOC, gates on vcp, hold the MREF drains 0.25 to 0.32 V below VDD} 1680 -210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 500 2 0 {name=l120 lab=vcp}
+C {lab_pin.sym} 120 800 2 0 {name=l121 lab=vcp}

@@ -17,9 +17,10 @@ C {ipin.sym} -420 -100 0 0 {name=p3 lab=ZERO}
 C {ipin.sym} -420 -70 0 0 {name=p4 lab=ZERO_B}
 C {ipin.sym} -420 -40 0 0 {name=p5 lab=BIASP}
 C {ipin.sym} -420 -10 0 0 {name=p6 lab=VCN}
+C {ipin.sym} -420 20 0 0 {name=p10 lab=VCP}
 C {ipin.sym} -200 0 0 0 {name=p7 lab=IN}
-C {iopin.sym} 540 120 0 0 {name=p8 lab=OWN}
-C {iopin.sym} 740 140 0 0 {name=p9 lab=SQ3}
+C {iopin.sym} 540 170 0 0 {name=p8 lab=OWN}
+C {iopin.sym} 740 170 0 0 {name=p9 lab=SQ3}
 N -200 0 20 0 {lab=IN}
 N 20 0 1020 0 {lab=IN}
 N 20 0 20 30 {lab=IN}
@@ -41,8 +42,6 @@ C {sky130_fd_pr/pfet_01v8.sym} -160 60 0 0 {name=MPI2 W=2 L=20 nf=1 mult=1 ad=0.
 C {lab_pin.sym} -140 30 2 0 {name=l8 lab=VDD}
 C {lab_pin.sym} -140 60 2 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -180 60 0 0 {name=l10 lab=BIASP}
-N -260 90 -260 150 {lab=vin}
-N -140 90 -140 150 {lab=vin}
 N -260 150 -140 150 {lab=vin}
 N -140 150 -60 150 {lab=vin}
 N -60 150 20 150 {lab=vin}
@@ -95,11 +94,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 60 0 0 {name=MRO2 W=2 L=20 nf=1 mult=1 ad=0.5
 C {lab_pin.sym} 520 30 2 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 520 60 2 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 480 60 0 0 {name=l29 lab=BIASP}
-N 420 90 420 120 {lab=OWN}
-N 520 90 520 120 {lab=OWN}
-N 420 120 520 120 {lab=OWN}
-N 420 120 420 210 {lab=OWN}
-N 520 120 540 120 {lab=OWN}
+N 420 150 420 170 {lab=OWN}
+N 520 150 520 170 {lab=OWN}
+N 420 170 520 170 {lab=OWN}
+N 420 170 420 210 {lab=OWN}
+N 520 170 540 170 {lab=OWN}
 C {sky130_fd_pr/pfet_01v8.sym} 600 60 0 0 {name=MR31 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {cancels the input bias at x3} 600 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 30 2 0 {name=l30 lab=VDD}
@@ -109,11 +108,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 60 0 0 {name=MR32 W=2 L=20 nf=1 mult=1 ad=0.5
 C {lab_pin.sym} 720 30 2 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 720 60 2 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 680 60 0 0 {name=l35 lab=BIASP}
-N 620 90 620 140 {lab=SQ3}
-N 720 90 720 140 {lab=SQ3}
-N 620 140 720 140 {lab=SQ3}
-N 620 140 620 210 {lab=SQ3}
-N 720 140 740 140 {lab=SQ3}
+N 620 150 620 170 {lab=SQ3}
+N 720 150 720 170 {lab=SQ3}
+N 620 170 720 170 {lab=SQ3}
+N 620 170 620 210 {lab=SQ3}
+N 720 170 740 170 {lab=SQ3}
 N 1020 90 1020 150 {lab=dummy}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 60 0 0 {name=MPD1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {same bias as the input} 1130 100 0 0 0.15 0.15 {}
@@ -124,8 +123,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 60 0 0 {name=MPD2 W=2 L=20 nf=1 mult=1 ad=0.
 C {lab_pin.sym} 1220 30 2 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1220 60 2 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1180 60 0 0 {name=l41 lab=BIASP}
-N 1120 90 1120 150 {lab=dummy}
-N 1220 90 1220 150 {lab=dummy}
 N 1020 150 1120 150 {lab=dummy}
 N 1120 150 1220 150 {lab=dummy}
 N 1020 150 1020 210 {lab=dummy}
@@ -142,3 +139,29 @@ N 1020 270 1020 290 {lab=nd}
 N 980 320 960 320 {lab=dummy}
 N 960 320 960 150 {lab=dummy}
 N 960 150 1020 150 {lab=dummy}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 120 0 0 {name=MPIC1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -260 120 2 0 {name=l70 lab=VDD}
+C {lab_pin.sym} -300 120 0 0 {name=l71 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 120 0 0 {name=MPIC2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -140 120 2 0 {name=l72 lab=VDD}
+C {lab_pin.sym} -180 120 0 0 {name=l73 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 120 0 0 {name=MROC1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 120 2 0 {name=l74 lab=VDD}
+C {lab_pin.sym} 380 120 0 0 {name=l75 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 120 0 0 {name=MROC2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 120 2 0 {name=l76 lab=VDD}
+C {lab_pin.sym} 480 120 0 0 {name=l77 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 120 0 0 {name=MR3C1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 120 2 0 {name=l78 lab=VDD}
+C {lab_pin.sym} 580 120 0 0 {name=l79 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 120 0 0 {name=MR3C2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 120 2 0 {name=l80 lab=VDD}
+C {lab_pin.sym} 680 120 0 0 {name=l81 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 120 0 0 {name=MPDC1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 120 2 0 {name=l82 lab=VDD}
+C {lab_pin.sym} 1080 120 0 0 {name=l83 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 120 0 0 {name=MPDC2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 120 2 0 {name=l84 lab=VDD}
+C {lab_pin.sym} 1180 120 0 0 {name=l85 lab=VCP}
+T {cascodes, lvt 8/1 on VCP as MREFC: the input bias and its cancellers} 330 -110 0 0 0.15 0.15 {}
+T {all at one drain level, 0.25 to 0.32 V below VDD, whatever vin, x and x3 do} 330 -95 0 0 0.15 0.15 {}

@@ -37,3 +37,6 @@ T {OWN} 95 -46 0 1 0.2 0.2 {}
 L 4 100 40 120 40 {}
 B 5 117.5 37.5 122.5 42.5 {name=SQ3 dir=inout}
 T {SQ3} 95 34 0 1 0.2 0.2 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VCP dir=in}
+T {VCP} 95 -6 0 1 0.2 0.2 {}
