@@ -282,14 +282,16 @@ foreach input {1 2} {
     set row_y [channel [row VDD $devices]]
 }
 
-# pmos master, IB into OUT with its cascodes, loop bias diodes with theirs, and feeds
+# pmos master and IB into OUT with their cascodes, loop bias diodes with theirs, and feeds
 set devices {
     {MREFC1 plvt 8 1 1 vcp r_m1 OUT}
+    {MBPC1 plvt 8 1 1 vcp mbp_m1 bias_p}
     {MREF1 pfet 2 20 1 bias_p VDD r_m1}
-    {MBP1 pfet 2 20 1 bias_p VDD bias_p}
+    {MBP1 pfet 2 20 1 bias_p VDD mbp_m1}
     {MCP pfet 2 20 1 bias_p VDD vcn}
-    {MBP2 pfet 2 20 1 bias_p VDD bias_p}
+    {MBP2 pfet 2 20 1 bias_p VDD mbp_m2}
     {MREF2 pfet 2 20 1 bias_p VDD r_m2}
+    {MBPC2 plvt 8 1 1 vcp mbp_m2 bias_p}
     {MREFC2 plvt 8 1 1 vcp r_m2 OUT}
 }
 foreach squarer {1 2 3} {

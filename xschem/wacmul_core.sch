@@ -41,25 +41,22 @@ C {lab_pin.sym} 20 180 2 0 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 180 0 0 {name=l7 lab=IB}
 C {lab_pin.sym} 20 210 2 0 {name=l8 lab=VSS}
 N 20 130 20 150 {lab=mibp_mid}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MBP1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pmos master, standard vt for matching} -160 -130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -90 2 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 20 -60 2 0 {name=l10 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=MBP2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -90 2 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 120 -60 2 0 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MBP1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pmos master 2/20, standard vt for matching} 300 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -170 2 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 20 -140 2 0 {name=l10 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -140 0 0 {name=MBP2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -170 2 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 180 -140 2 0 {name=l12 lab=VDD}
 N 20 -30 20 0 {lab=bias_p}
 N 20 0 20 70 {lab=bias_p}
-N 120 -30 120 0 {lab=bias_p}
+N 180 -30 180 0 {lab=bias_p}
 N 20 0 60 0 {lab=bias_p}
-N 60 0 120 0 {lab=bias_p}
-N -20 -60 -40 -60 {lab=bias_p}
-N -40 -60 -40 0 {lab=bias_p}
-N -40 0 20 0 {lab=bias_p}
-N 80 -60 60 -60 {lab=bias_p}
-N 60 -60 60 0 {lab=bias_p}
-N 120 0 160 0 {lab=bias_p}
-C {lab_pin.sym} 160 0 2 0 {name=l13 lab=bias_p}
+N 60 0 180 0 {lab=bias_p}
+N 20 -110 20 -90 {lab=mbp_m1}
+N 180 -110 180 -90 {lab=mbp_m2}
+N 180 0 220 0 {lab=bias_p}
+C {lab_pin.sym} 220 0 2 0 {name=l13 lab=bias_p}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MCP W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {IB/2 into the nmos cascode bias} 330 -120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -90 2 0 {name=l14 lab=VDD}
@@ -255,3 +252,13 @@ C {lab_pin.sym} 1840 -40 0 0 {name=l107 lab=vcp}
 T {MREFC: lvt 8/1 as MOC, gates on vcp, hold the MREF drains 0.25 to 0.32 V below VDD} 1680 -210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 500 2 0 {name=l120 lab=vcp}
 C {lab_pin.sym} 120 800 2 0 {name=l121 lab=vcp}
+C {lab_pin.sym} -20 -140 0 0 {name=l122 lab=bias_p}
+C {lab_pin.sym} 140 -140 0 0 {name=l123 lab=bias_p}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MBPC1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -60 2 0 {name=l124 lab=VDD}
+C {lab_pin.sym} -20 -60 0 0 {name=l125 lab=vcp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -60 0 0 {name=MBPC2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 -60 2 0 {name=l126 lab=VDD}
+C {lab_pin.sym} 140 -60 0 0 {name=l127 lab=vcp}
+T {MBPC: cascodes 8/1 lvt on vcp as on} -250 -110 0 0 0.15 0.15 {}
+T {every copy, master drain at their level} -250 -95 0 0 0.15 0.15 {}
