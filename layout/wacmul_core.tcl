@@ -282,25 +282,19 @@ foreach input {1 2} {
     set row_y [channel [row VDD $devices]]
 }
 
-# pmos master and IB into OUT with their cascodes, loop bias diodes with theirs, and feeds
+# pmos master, IB into OUT, loop bias diodes and feeds; their cascodes stand in the last row, which has room
 set devices {
-    {MREFC1 plvt 8 1 1 vcp r_m1 OUT}
-    {MBPC1 plvt 8 1 1 vcp mbp_m1 bias_p}
     {MREF1 pfet 2 20 1 bias_p VDD r_m1}
     {MBP1 pfet 2 20 1 bias_p VDD mbp_m1}
     {MCP pfet 2 20 1 bias_p VDD vcn}
     {MBP2 pfet 2 20 1 bias_p VDD mbp_m2}
     {MREF2 pfet 2 20 1 bias_p VDD r_m2}
-    {MBPC2 plvt 8 1 1 vcp mbp_m2 bias_p}
-    {MREFC2 plvt 8 1 1 vcp r_m2 OUT}
 }
 foreach squarer {1 2 3} {
     set s s$squarer
     lappend devices \
         [list MQA$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_ka] \
-        [list MPCA$squarer plvt 8 1 1 ${s}_ga ${s}_pm ${s}_lb] \
         [list MP$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_pm] \
-        [list MPCB$squarer plvt 8 1 1 ${s}_gc ${s}_pm ${s}_lb] \
         [list MQB$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_kc]
 }
 set row_y [channel [row VDD $devices]]
@@ -327,6 +321,13 @@ proc t_cascodes {squarer output} {
 set row_y [channel [row VDD [concat [t_copies 1] [t_copies 2]]]]
 set devices [concat [t_copies 3] [t_cascodes 1 fold] [t_cascodes 2 fold] [t_cascodes 3 OUT]]
 lappend devices {MCPD plvt 0.5 8 1 vcp VDD vcp} {MZP pfet 1 0.15 1 ZERO VDD zero_b}
+# cascodes of the pmos master and of IB into OUT, then those of the loop bias diodes
+lappend devices {MREFC1 plvt 8 1 1 vcp r_m1 OUT} {MBPC1 plvt 8 1 1 vcp mbp_m1 bias_p} \
+    {MBPC2 plvt 8 1 1 vcp mbp_m2 bias_p} {MREFC2 plvt 8 1 1 vcp r_m2 OUT}
+foreach squarer {1 2 3} {
+    set s s$squarer
+    lappend devices [list MPCA$squarer plvt 8 1 1 ${s}_ga ${s}_pm ${s}_lb] [list MPCB$squarer plvt 8 1 1 ${s}_gc ${s}_pm ${s}_lb]
+}
 set row_y [channel [row VDD $devices]]
 
 # spines join the tracks of a net across channels and the rails of its supply
