@@ -242,12 +242,16 @@ foreach group {{MK1_1 MK2_1 s1_lb s1_mk} {MK1_2 MK2_2 s2_lb s2_mk} {MIB1 MIB2 IB
 }
 set row_y [channel [row VSS $devices]]
 
-# output fold, cascode biases and the zero inverter
+# output fold with its cascodes outside the four fold units, cascode biases and the zero inverter
 set devices {
-    {MFO1 nfet 0.5 20 1 fold VSS OUT}
-    {MF1 nfet 0.5 20 1 fold VSS fold}
-    {MF2 nfet 0.5 20 1 fold VSS fold}
-    {MFO2 nfet 0.5 20 1 fold VSS OUT}
+    {MFOC1 nlvt 4 0.5 1 fold fo_m1 OUT}
+    {MFC1 nlvt 4 0.5 1 fold f_m1 fold}
+    {MFO1 nfet 0.5 20 1 fold VSS fo_m1}
+    {MF1 nfet 0.5 20 1 fold VSS f_m1}
+    {MF2 nfet 0.5 20 1 fold VSS f_m2}
+    {MFO2 nfet 0.5 20 1 fold VSS fo_m2}
+    {MFC2 nlvt 4 0.5 1 fold f_m2 fold}
+    {MFOC2 nlvt 4 0.5 1 fold fo_m2 OUT}
     {MCPB1 nfet 1 20 1 IB cpb_mid vcp}
     {MCPB2 nfet 1 20 1 IB VSS cpb_mid}
     {MCN nlvt 0.5 8 1 vcn VSS vcn}
@@ -255,17 +259,21 @@ set devices {
 }
 set row_y [channel [row VSS $devices]]
 
-# input bias cancellers, mirrored about the row centre
+# input bias cancellers with their cascodes at the ends, mirrored about the row centre
 foreach input {1 2} {
     set i i$input
     set own [squarer_input $input]
     set devices {}
     foreach unit {1 2} {
         set half [list \
-            [list MPI${unit}_$input pfet 2 20 1 bias_p VDD ${i}_vin] \
-            [list MRO${unit}_$input pfet 2 20 1 bias_p VDD $own] \
-            [list MR3${unit}_$input pfet 2 20 1 bias_p VDD x3] \
-            [list MPD${unit}_$input pfet 2 20 1 bias_p VDD ${i}_dummy]]
+            [list MPIC${unit}_$input plvt 8 1 1 vcp ${i}_pi$unit ${i}_vin] \
+            [list MROC${unit}_$input plvt 8 1 1 vcp ${i}_ro$unit $own] \
+            [list MR3C${unit}_$input plvt 8 1 1 vcp ${i}_r3$unit x3] \
+            [list MPDC${unit}_$input plvt 8 1 1 vcp ${i}_pd$unit ${i}_dummy] \
+            [list MPI${unit}_$input pfet 2 20 1 bias_p VDD ${i}_pi$unit] \
+            [list MRO${unit}_$input pfet 2 20 1 bias_p VDD ${i}_ro$unit] \
+            [list MR3${unit}_$input pfet 2 20 1 bias_p VDD ${i}_r3$unit] \
+            [list MPD${unit}_$input pfet 2 20 1 bias_p VDD ${i}_pd$unit]]
         if {$unit == 2} {
             set half [lreverse $half]
         }
@@ -274,19 +282,19 @@ foreach input {1 2} {
     set row_y [channel [row VDD $devices]]
 }
 
-# pmos master, IB into OUT, loop bias diodes and feeds
+# pmos master, IB into OUT, loop bias diodes and feeds; their cascodes stand in the last row, which has room
 set devices {
-    {MREF1 pfet 2 20 1 bias_p VDD OUT}
-    {MBP1 pfet 2 20 1 bias_p VDD bias_p}
+    {MREF1 pfet 2 20 1 bias_p VDD r_m1}
+    {MBP1 pfet 2 20 1 bias_p VDD mbp_m1}
     {MCP pfet 2 20 1 bias_p VDD vcn}
-    {MBP2 pfet 2 20 1 bias_p VDD bias_p}
-    {MREF2 pfet 2 20 1 bias_p VDD OUT}
+    {MBP2 pfet 2 20 1 bias_p VDD mbp_m2}
+    {MREF2 pfet 2 20 1 bias_p VDD r_m2}
 }
 foreach squarer {1 2 3} {
     set s s$squarer
     lappend devices \
         [list MQA$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_ka] \
-        [list MP$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_lb] \
+        [list MP$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_pm] \
         [list MQB$squarer pfet 0.5 10 1 ${s}_lb VDD ${s}_kc]
 }
 set row_y [channel [row VDD $devices]]
@@ -313,6 +321,13 @@ proc t_cascodes {squarer output} {
 set row_y [channel [row VDD [concat [t_copies 1] [t_copies 2]]]]
 set devices [concat [t_copies 3] [t_cascodes 1 fold] [t_cascodes 2 fold] [t_cascodes 3 OUT]]
 lappend devices {MCPD plvt 0.5 8 1 vcp VDD vcp} {MZP pfet 1 0.15 1 ZERO VDD zero_b}
+# cascodes of the pmos master and of IB into OUT, then those of the loop bias diodes
+lappend devices {MREFC1 plvt 8 1 1 vcp r_m1 OUT} {MBPC1 plvt 8 1 1 vcp mbp_m1 bias_p} \
+    {MBPC2 plvt 8 1 1 vcp mbp_m2 bias_p} {MREFC2 plvt 8 1 1 vcp r_m2 OUT}
+foreach squarer {1 2 3} {
+    set s s$squarer
+    lappend devices [list MPCA$squarer plvt 8 1 1 ${s}_ga ${s}_pm ${s}_lb] [list MPCB$squarer plvt 8 1 1 ${s}_gc ${s}_pm ${s}_lb]
+}
 set row_y [channel [row VDD $devices]]
 
 # spines join the tracks of a net across channels and the rails of its supply
