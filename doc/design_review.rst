@@ -325,8 +325,10 @@ review of the specification as built and from runs at its limits.
    * - R33
      - The loop-bias mirror of each squarer and the input cancellers run at unequal drain voltages.
      - medium
-     - Not changed.
-     - Open, ``loop_bias_drains``.
+     - MP's drain passes through two lvt 8/1 cascodes gated from the loop nodes a and b, so it follows MQA and
+       MQB within 21 mV (copy ratio 1.0015 at slow, against 0.988). The cancellers and the pmos master
+       have cascodes on vcp, and every copy of the master sits at 0.247 to 0.255 V at slow.
+     - ``linearity`` and ``bias_loop_pole`` on the extracted core, in the CI run (see the README).
    * - R34
      - The VREF divider and the restart source carried 0.1 nA at slow, and VREF's settling was not read.
      - medium
@@ -348,10 +350,12 @@ review of the specification as built and from runs at its limits.
    * - R37
      - A supply step after calibration moved the offset by 3.3 nA/V, because SUM follows VREF at VDD/2.
      - medium
-     - A row of the project's own. The cause is the uncascoded output fold MFO (+0.33/-0.31 nA for -/+10% at
-       typical) and output reference MREF (+0.28/-0.23 nA); the cascoded T copies move 0.02 to 0.04 nA
-       and the DAC 0.04 nA. Cascodes on MFO and MREF are not built.
-     - ``supply_step`` (at most 0.5 nA, five samples, every corner): up to 0.87 nA at slow, not met, listed.
+     - A row of the project's own. The cause was the uncascoded output fold MFO (+0.33/-0.31 nA for -/+10% at
+       typical) and output reference MREF (+0.28/-0.23 nA), and then the loop-bias mirror (R33). The
+       fold's diodes and outputs have lvt 4/0.5 cascodes gated from the fold node, MREF and the pmos
+       master lvt 8/1 cascodes on vcp. The bench holds the trim DAC at code 32, so a sample near -30 nA of
+       untrimmed offset would read more than at its calibrated code.
+     - ``supply_step`` (at most 0.5 nA, five samples, every corner), in the CI run (see the README).
    * - R38
      - A clean-clone CI took 230 minutes of CPU on eight cores.
      - high

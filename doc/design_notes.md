@@ -108,7 +108,9 @@ The rotation is not built. It needs current switches at the three squarer inputs
 
 **The extracted core's offset spread is the schematic's.** Thirty fixed-seed samples of `offset_core` at typical (`make offset_spread`) give a mean of +2.10 nA and a sigma of 7.73 nA on the schematic (−16.3 to +13.6 nA), and +1.39 nA and 8.03 nA on the extracted core (−19.1 to +17.0 nA). Another thirty with `--seed 2` give −0.67 nA and 7.57 nA on the extracted core. The earlier 10 to 13 nA came from five or ten samples. A seed does not give the same draw on both views (the samples correlate at 0.33), so only the statistics compare. The device currents of each group on the schematic split the offset exactly. The loop sums T − K take 39% of the variance, each following the MH half copy that sets the loop bias (correlation about 0.8), the output fold MF/MFO 32%, the output copies MO against the T diode 24%, the output reference MREF 5% and the IB copies MK about none. The lvt pfet T copies (8/16) and the fold's nfet 0.5/20 units are the levers that would bring the sigma to its 6.5 nA budget. The trim range at typical (ILSB 0.986 nA, −31.63 to +31.02 nA) spans 3.8 sigma. The figures come from the same commands as the target's, run on a scratch copy of its configuration. Slow and fast were not run.
 
-**The offset follows the supply through SUM.** `supply_step` steps the supply by 10% with a 1 us edge, inside 1.62 to 1.98 V, and reads the net current into SUM 40 us later. Over five samples the change is +0.38 to +0.75 and −0.36 to −0.68 nA at typical, −0.43 to −0.87 nA at slow (1.62 to 1.78 V) and +0.49 to +0.80 nA at fast (1.98 to 1.78 V), in a run of the bench before the CI run, which read up to 1.01 nA. SUM moves with VREF by about 90 mV. On the schematic without mismatch at typical, the uncascoded fold outputs MFO carry +0.33 and −0.31 nA of the change, the output reference MREF +0.28 and −0.23 nA, the cascoded T copies 0.02 to 0.04 nA and the DAC 0.04 nA. Cascodes on MFO and MREF as on the T copies, or a VREF that does not follow the supply, are expected to meet the row, and neither is built.
+**The offset followed the supply through SUM.** `supply_step` steps the supply by 10% with a 1 us edge, inside 1.62 to 1.98 V, and reads the net current into SUM 40 us later. SUM moves with VREF by about 90 mV. With the first output stage the change reached 1.01 nA at slow on the extracted core, and on the schematic without mismatch at typical the uncascoded fold outputs MFO carried +0.33 and −0.31 nA of it, the output reference MREF +0.28 and −0.23 nA, the cascoded T copies 0.02 to 0.04 nA and the DAC 0.04 nA. The fold's diodes MF and its outputs MFO now have lvt 4/0.5 cascodes (MFC, MFOC) with their gates on the fold node, so all four drains sit at the fold level less one VGS (0.32 to 0.40 V). The nmos cascode bias vcn, about 0.55 V, would have left those drains near 0.2 V, below their VDSAT of 0.22 to 0.30 V. lvt 8/1 cascodes there raised the THD at typical on the schematic from 0.92% to 1.06%, because their gates on the fold node delay the T1 + T2 path against T3, and 4/0.5 brings it to 0.97%. MREF has lvt 8/1 cascodes on vcp (MREFC). Cascodes on MFO and MREF alone still left 0.51 nA at slow without mismatch, because MP, the diode of each squarer's loop-bias mirror, is referred to VDD while its copies MQA and MQB are referred to ground, so their ratio moved 0.49% per step. Cascoding only the copies of the pmos master moved the systematic offset by about −1.5 nA, because the copies then read 0.9% low against the master's drain at 1.16 V, so the master has a cascode too (MBPC). Longer K cascodes (L = 1, W = 32) saved only 0.03 nA and raised the peaking at slow to 1.18 dB, so they were not kept. The change now reads 0.037 to 0.363 nA at typical, 0.080 to 0.273 nA at slow and 0.014 to 0.393 nA at fast over five samples on the extracted core, and 0.022 to 0.230 nA on the schematic (`signoff sim signoff/wacmul.toml supply_step --corner typical,slow,fast --samples 5`). The bench holds the trim DAC at code 32, so the core's untrimmed offset is in it: IB_CORE moves about 1.6% per 10% supply step, and the change is roughly 0.2 nA less 0.012 times the untrimmed offset. A sample of −19.5 nA untrimmed offset read 0.47 nA at code 32 and 0.23 nA at code 52, which cancels it. A sample near −30 nA would miss the row at code 32. The systematic offset on the schematic is now −0.29, −0.09 and −0.80 nA at typical, slow and fast, against −0.27, +0.91 and −1.51 nA before.
+
+**Loop-bias mirror at unequal drain voltages.** In each squarer the diode MP sat at a VSD of 1.17 V and its copies MQA and MQB at 0.338 V at slow, and the input cancellers MRO and MR3 at 1.16 to 1.29 V against MPI at 1.04 to 1.10 V. MP's drain now passes through two lvt 8/1 cascodes, MPCA and MPCB, with their gates on the loop nodes a and b, so it follows the level of the MQA and MQB drains within 21 mV at zero input at every corner, and the copy ratio at slow is 1.0015 against 0.988. MPI, MRO, MR3 and MPD have lvt 8/1 cascodes on vcp, which the input cell now takes as a pin, and every copy of the pmos master sits at 0.247 to 0.255 V at slow, within 4 mV of the others over ±100 nA of input. The tightest cascode is MPCA and MPCB at fast and 1.98 V, 0.097 V across against a VDSAT of 0.056 V. The bias-loop pole ratio reads 1.013, 0.997 and 1.010 and the peaking 0.24, 0.19 and 0.33 dB on the extracted core at typical, slow and fast. The ten new pmos cascodes stand in the last row of the layout, which keeps the master row's width, and the core is now 288.8 by 277.1 um.
 
 **A loop net took the name of a port.** The first drawing of the squarer named its Ib node ib, and SPICE, which ignores case, joined it to the port IB. A netgen comparison of the drawn hierarchy against the generated flat netlist found it. The net is now loop_bias, and the drawn core matches that netlist device for device.
 
