@@ -65,8 +65,8 @@ let upsets = 0
 while step < 8
   let middle = (low + high)/2
   alter itest dc = $&middle
-  * at a 100 ns step limit the held decision flipped after the read in one run at typical
-  tran 5n 83.5u 0 50n
+  * at a 50 ns step limit the held decision flipped after the read in two of fifteen runs
+  tran 5n 83.5u 0 20n
 
   meas tran comp_read find v(comp_buf) at=81.7u
   meas tran comp_late find v(comp_buf) at=83.4u

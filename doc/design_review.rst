@@ -362,7 +362,7 @@ review of the specification as built and from runs at its limits.
      - The whole-circuit deck runs with trtol at its default, KLU and gear, and its clock drives the logic's
        bridge alone with 50 ns edges under a 200 ns step limit (about 60,400 to 40,600 Newton iterations at
        typical). The core grids are stepped transients, which need no gmin stepping at each point (280 s
-       to 51 s). ``core_thd``, ``integ_overdrive`` and ``comp_offset`` take longer steps.
+       to 51 s). ``core_thd`` and ``integ_overdrive`` take longer steps.
      - The CPU time that ``.ci/run`` prints.
    * - R39
      - The extracted core's offset spread seemed twice the schematic's.

@@ -205,7 +205,7 @@ The extracted core was not rerun at the crossings in `core_dc` and `core_thd`. N
 
 **The whole-circuit run took 11 minutes.** A `top` run at typical took 663 s on one thread. XSPICE cuts ngspice's trtol to 1 when a deck holds d_cosim devices, and the clock edges, each cut into about a dozen steps, make most of the run's 17,000 time points. With trtol back at ngspice's default of 7 (`set xtrtol=7`), KLU, gear integration and the clock started a cycle before the reset is released (the logic is held in reset until then), the same run took 304 s while other simulations ran beside it, and its figures moved by at most 4 pA (offset after calibration 0.1528 nA in both, pilot in phase 5.103 against 5.106 nA). A maximum step of 500 ns in place of 100 ns saved nothing.
 
-**The clock still set the whole-circuit run's time.** With the clock's 5 ns edges through a kit inverter and a 100 ns step limit, a `top` run at typical took about 60,400 Newton iterations over 17,300 time points, each edge cut into about a dozen steps. The clock now drives the logic's bridge alone with 50 ns edges, and the step limit is 200 ns: about 40,600 iterations over 11,700 points for a mismatch sample at typical, and 167 s of CPU a run in a `signoff sim` at typical with six runs side by side against 203 s before. The nominal run's offset after calibration reads 0.1525 against 0.1528 nA and its pilot windows 5.103 and -4.793 against 5.106 and -4.791 nA, and the five mismatch samples move by at most 4 pA. A clock in XSPICE's event domain (d_osc) took a third as many iterations, but ngspice rejected a time step after Icarus had advanced to a clock edge in four of six runs, and d_cosim reported a time reversal. With an analog edge the bridge posts the clock 1 ns after the time point at which the edge crossed, so a rejected step goes back no further than the one time unit (1 ns) that the Icarus shim allows. `comp_offset` runs with a 50 ns step limit in place of 20 ns, 13 s against 25 s a run at typical, which moved its typical sample 1 by two bisection steps (0.025 against 0.005 nA). At a 100 ns limit the held decision changed after the read in one run.
+**The clock still set the whole-circuit run's time.** With the clock's 5 ns edges through a kit inverter and a 100 ns step limit, a `top` run at typical took about 60,400 Newton iterations over 17,300 time points, each edge cut into about a dozen steps. The clock now drives the logic's bridge alone with 50 ns edges, and the step limit is 200 ns: about 40,600 iterations over 11,700 points for a mismatch sample at typical, and 167 s of CPU a run in a `signoff sim` at typical with six runs side by side against 203 s before. The nominal run's offset after calibration reads 0.1525 against 0.1528 nA and its pilot windows 5.103 and -4.793 against 5.106 and -4.791 nA, and the five mismatch samples move by at most 4 pA. A clock in XSPICE's event domain (d_osc) took a third as many iterations, but ngspice rejected a time step after Icarus had advanced to a clock edge in four of six runs, and d_cosim reported a time reversal. With an analog edge the bridge posts the clock 1 ns after the time point at which the edge crossed, so a rejected step goes back no further than the one time unit (1 ns) that the Icarus shim allows. `comp_offset` keeps its 20 ns step limit. At 50 ns, which halves its time, the held decision changed after the read in two of fifteen runs of a clean-clone CI run, and at 100 ns in one run at typical, while the same runs at 20 ns read no change.
 
 **Every DC point of the core needed gmin stepping.** In the nested DC sweep of `core_dc`, `core_alone` and the deck of `model_dc`, each of the 81 points fell back to dynamic gmin stepping (about 600 iterations a point, the same on the schematic and the extracted core, with or without the DAC, the zero buffer or the bias block), so one sweep took 280 s. The grid is now a staircase in transient, IN1 up and down in turn while IN2 steps, 16 us a point, read 0.2 us before each step. At typical it reads 1.0687 %FS of linearity and a gain of 1.0002 against 1.0713 %FS and 1.0002 from the DC sweep, settles to 6.9 pA over the last quarter of each step (13.1 pA at slow), and takes 51 s. `core_thd` now takes steps of up to 250 ns on its 50 ns grid, 16 s against 86 s, with 0.8329% of THD against 0.832% at typical. `integ_overdrive` takes steps of up to 100 ns, 31 s against 307 s, with the recovery at typical 2.038 us against 2.037 us at 10 ns.
 
