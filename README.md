@@ -20,24 +20,24 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the pins, the trim range per corner, the noise estimate and the curves. The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are schematics, so signoff prints every row of `signoff/wacmul.toml` "on the schematic" even where the core in it is extracted. The figures below come from the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of the commit that added the gate-level logic's input rule), which ran `signoff run` on both configurations at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given. The bias block's devices changed in that run, and the kit draws mismatch per device in the order of the netlist, so the samples are other draws than those of earlier runs.
+The datasheet, `doc/datasheet.md`, gives the pins, the trim range per corner, the noise estimate and the curves. The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are schematics, so signoff prints every row of `signoff/wacmul.toml` "on the schematic" even where the core in it is extracted. The figures below come from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of the final commit), which ran `signoff run` on both configurations at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given. The core's output stage, loop-bias mirrors and cancellers gained cascodes in that run, and the kit draws mismatch per device in the order of the netlist, so the samples are other draws than those of earlier runs.
 
 | row | limit | worst | where | view | run |
 |---|---|---|---|---|---|
-| linearity error | ≤ 3 %FS | 1.75 %FS | slow | extracted core | core_dc |
-| linearity error, core alone | ≤ 3 %FS | 1.74 %FS | slow | extracted core | core_alone, `signoff run signoff/wacmul_core.toml` |
-| gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.767 to 1.243 | fast, slow | extracted core | core_dc |
-| THD | ≤ 3 % (1.5 % typical, stretch) | 1.12 % (0.83 % typical) | slow | extracted core | core_thd |
-| bandwidth, slow at 70 C | ≥ 200 kHz | 348 kHz | slow | extracted core | core_ac |
-| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.58 nA (0.41 nA typical) | fast | extracted core | top |
-| offset before trim | reported | −17.6 to +9.1 nA | fast, slow | extracted core | top |
+| linearity error | ≤ 3 %FS | 1.69 %FS | slow | extracted core | core_dc |
+| linearity error, core alone | ≤ 3 %FS | 1.35 %FS | slow | extracted core | core_alone, `signoff run signoff/wacmul_core.toml` |
+| gain k, times 1/(400 nA) | 0.65 to 1.35 | 0.766 to 1.227 | fast, slow | extracted core | core_dc |
+| THD | ≤ 3 % (1.5 % typical, stretch) | 1.11 % (0.81 % typical) | slow | extracted core | core_thd |
+| bandwidth, slow at 70 C | ≥ 200 kHz | 338 kHz | slow | extracted core | core_ac |
+| offset after calibration | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.53 nA (0.44 nA typical) | fast | extracted core | top |
+| offset before trim | reported | −19.9 to −3.7 nA | fast, slow | extracted core | top |
 | calibration | ≤ 320 cycles | 315 cycles | every sample | extracted core | top |
-| pilot error, typical | ≤ 6 %FS | 0.84 %FS | typical | extracted core | top |
-| pilot error | ≤ 13 %FS | 6.18 %FS | slow | extracted core | top |
-| supply current, typical, logic included | ≤ 12 uA | 8.56 uA | typical | extracted core, routed logic's power from the run's activity | top |
-| integrator phase margin | ≥ 55° | 64.8° | fast | schematic | ota_loop |
+| pilot error, typical | ≤ 6 %FS | 0.81 %FS | typical | extracted core | top |
+| pilot error | ≤ 13 %FS | 5.96 %FS | fast | extracted core | top |
+| supply current, typical, logic included | ≤ 12 uA | 8.57 uA | typical | extracted core, routed logic's power from the run's activity | top |
+| integrator phase margin | ≥ 55° | 64.3° | fast | schematic | ota_loop |
 | bias start-up | ≤ 50 us | 22.4 us | slow | schematic | bias_start |
-| model against the transistors, DC product | ≤ 3 %FS | 0.100 %FS | slow | model and extracted core | model_dc |
+| model against the transistors, DC product | ≤ 3 %FS | 0.218 %FS | slow | model and extracted core | model_dc |
 | logic bench | 0 failures, ≥ 64 checks | 0 failures, 2426 checks | | RTL and model | logic_tb |
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic_reset |
 | route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 296.7 ns, 0.299 ns | ss 1.60 V 100 C, ff 1.95 V −40 C | routed logic | logic_flow |
@@ -48,23 +48,24 @@ Rows of the project's own:
 
 | row | limit | worst | where | run |
 |---|---|---|---|---|
-| offset with the pilot reference on | ≤ 0.5 nA | 1.20 nA, not met | slow | top, extracted core |
-| offset change after a 10% supply step | ≤ 0.5 nA | 1.01 nA, not met | slow | supply_step, extracted core |
-| read-path offset at SUM, with mismatch | ±0.3 nA | +0.105 nA | slow | comp_offset |
-| gain under mismatch | 0.65 to 1.35 | 0.697 to 1.307 | fast, slow | core_dc, extracted core |
-| linearity under mismatch (stretch) | ≤ 3 %FS | 22.5 %FS, not met | slow | core_dc, extracted core |
-| THD under mismatch (stretch) | ≤ 3 % | 2.47 % | slow | core_thd, extracted core |
-| product peaking | ≤ 1 dB | 0.25 dB | typical | core_ac, extracted core |
-| bias-loop pole against the signal path's | ≥ 0.5 | 0.956 | slow | bias_loop, extracted core |
+| offset with the pilot reference on | ≤ 0.5 nA | 1.39 nA, not met | slow | top, extracted core |
+| offset change after a 10% supply step | ≤ 0.5 nA | 0.39 nA | fast | supply_step, extracted core |
+| read-path offset at SUM, with mismatch | ±0.3 nA | −0.175 nA | typical, slow | comp_offset |
+| gain under mismatch | 0.65 to 1.35 | 0.688 to 1.286 | fast, slow | core_dc, extracted core |
+| linearity under mismatch (stretch) | ≤ 3 %FS | 39.2 %FS, not met | slow | core_dc, extracted core |
+| THD under mismatch (stretch) | ≤ 3 % | 3.09 %, not met | slow | core_thd, extracted core |
+| product peaking | ≤ 1 dB | 0.33 dB | fast | core_ac, extracted core |
+| bias-loop pole against the signal path's | ≥ 0.5 | 0.997 | slow | bias_loop, extracted core |
 | trim DAC DNL, with mismatch | ≤ 0.3 LSB | 0.21 LSB | slow | dac_dc |
 | HALF step, with mismatch | 0.45 to 0.55 LSB | 0.495 to 0.528 LSB | slow | dac_dc |
 | bias restart after a dip or a stopped loop | ≤ 50 us | 20.4 us | slow | bias_restart |
 | VREF settled to 1 mV after start-up | ≤ 50 us | 23.4 us | slow | bias_start |
-| integrator recovery after 40 us of overdrive | ≤ 5 us | 2.86 us | slow | integ_overdrive |
-| clamp leakage into SUM at the ends of the used swing | ≤ 10 pA | 0.86 pA | fast | integ_overdrive |
-| integrator settling inside the reset | ≤ 2.5 us | 1.66 us | slow | ota_loop |
+| integrator recovery after 40 us of overdrive | ≤ 5 us | 2.98 us | slow | integ_overdrive |
+| clamp leakage into SUM at the ends of the used swing | ≤ 10 pA | 0.57 pA | fast | integ_overdrive |
+| leakage into SUM over the whole swing after an overdrive | ≤ 10 pA | 3.35 pA | fast | integ_rail_leak |
+| integrator settling inside the reset | ≤ 2.5 us | 1.71 us | slow | ota_loop |
 
-The offset with the pilot reference on and the offset change after a supply step are not met. The first waits for the chopped core: the experiment on the schematic (`make experiments`, slow and fast, five samples) reads at most 0.097 nA with the four-state double chop. The second is set by the core's uncascoded output fold and output reference, whose drains follow SUM at VREF, and no fix is built. Linearity and THD under mismatch are stretch rows. Near the top rail, after an overdrive, the reset switch leaks up to 0.9 nA into SUM at typical (`integ_rail_leak`, outside CI), which the clamp-leakage row, read at the ends of the used swing, does not see. The real-number model's long records are in `doc/model_records.md`, the failures met on the way in `doc/design_notes.md`, and the review findings with the run that covers each in `doc/design_review.rst`.
+The offset with the pilot reference on is not met. It waits for the chopped core: the experiment on the schematic (`make experiments`, slow and fast, five samples) reads at most 0.097 nA with the four-state double chop. Linearity and THD under mismatch are stretch rows. The figures of the bias, OTA, trim DAC, comparator and integrator rows are on their schematics, with estimated wire loads. The real-number model's long records are in `doc/model_records.md`, the failures met on the way in `doc/design_notes.md`, and the review findings with the run that covers each in `doc/design_review.rst`.
 
 ### CI and release check
 

@@ -8,7 +8,7 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
 
 Every figure names its view and its run. "Extracted core" means the core from its Magic layout with capacitance extracted, and the bias block, OTA, trim DAC and comparator as xschem schematics with junction areas and estimated wire loads. "Schematic" means all blocks as schematics. "Model" means the real-number SystemVerilog model (`doc/model_records.md`).
 
-Unless a row says otherwise, the figures come from the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-24 and, for the core alone, `signoff run signoff/wacmul_core.toml` of the same day. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors). Rows with mismatch take five fixed-seed samples at each corner. Min and max are over the three corners, and over the mismatch samples where the row has them. Typ is the typical corner without mismatch.
+Unless a row says otherwise, the figures come from the sign-off run `signoff run signoff/wacmul.toml` of 2026-12-25 and, for the core alone, `signoff run signoff/wacmul_core.toml` of the same day, both in the CI run. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors). Rows with mismatch take five fixed-seed samples at each corner. Min and max are over the three corners, and over the mismatch samples where the row has them. Typ is the typical corner without mismatch.
 
 ## Pins
 
@@ -44,71 +44,71 @@ The top level `wacmul` (`spice/wacmul.spice`) and the calibration logic `wacmul_
 | clock | 1 MHz, 5 ns edges |
 | input source | photodiode of 100 MOhm and 1 pF on IN1, reference of 100 MOhm and 0.2 pF on IN2, returned to VIN |
 
-The inputs sit at VIN, which is 0.531 V at typical, 0.559 V at slow and 0.496 V at fast, within ±1.5 mV under mismatch. Over ±100 nA on both inputs VIN moves by at most 31.2 mV at typical and 41.2 mV at slow (`core_dc`, extracted core, mismatch samples included). The source's return must sit at VIN, because its shunt resistance otherwise carries a current that calibration cannot tell from the signal. The bench returns the sources to 0.53 V at every corner, and its shunt currents are 0.01 nA at typical, 0.29 nA at slow and −0.34 nA at fast (`top`). They are the same during calibration and in operation, so calibration removes them.
+The inputs sit at VIN, which is 0.531 V at typical, 0.559 V at slow and 0.496 V at fast, within ±1.5 mV under mismatch. Over ±100 nA on both inputs VIN moves by at most 31.6 mV at typical and 39.8 mV at slow (`core_dc`, extracted core, mismatch samples included). The source's return must sit at VIN, because its shunt resistance otherwise carries a current that calibration cannot tell from the signal. The bench returns the sources to 0.53 V at every corner, and its shunt currents are 0.01 nA at typical, 0.29 nA at slow and −0.34 nA at fast (`top`). They are the same during calibration and in operation, so calibration removes them.
 
 ## Performance
 
-The figures come from the CI run of 2026-12-24 (`signoff run` on both configurations, five fixed-seed samples at each corner where matching matters). The bias block's devices changed in that run, and the kit draws mismatch in the order of the netlist, so the samples are other draws than those of earlier runs.
+The figures come from the CI run of 2026-12-25 (`signoff run` on both configurations, five fixed-seed samples at each corner where matching matters). The core's output stage, loop-bias mirrors and cancellers gained cascodes in that run, and the kit draws mismatch in the order of the netlist, so the samples are other draws than those of earlier runs.
 
 | row | limit | min | typ | max | view | run |
 |---|---|---|---|---|---|---|
-| linearity error from the best-fit k·I1·I2 | ≤ 3 %FS | 0.70 | 1.07 | 1.75 | extracted core | core_dc |
-| linearity error, core alone with IB from a bench source | ≤ 3 %FS | 0.98 | 1.05 | 1.74 | extracted core | core_alone |
-| gain k, times 400 nA | 0.65 to 1.35 | 0.767 | 1.000 | 1.243 | extracted core | core_dc |
-| THD, 100 nA at 20 kHz on IN1, 100 nA on IN2 | ≤ 3 % (1.5 % typical, stretch) | 0.69 | 0.83 | 1.12 | extracted core | core_thd |
-| bandwidth of the product at slow and 70 C | ≥ 200 kHz | | | 348 | extracted core | core_ac |
-| offset after calibration, magnitude | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.040 | | 0.583 | extracted core | top |
-| offset before trim (reported) | | −17.6 | | 9.1 | extracted core | top |
+| linearity error from the best-fit k·I1·I2 | ≤ 3 %FS | 0.53 | 0.89 | 1.69 | extracted core | core_dc |
+| linearity error, core alone with IB from a bench source | ≤ 3 %FS | 0.82 | 0.87 | 1.35 | extracted core | core_alone |
+| gain k, times 400 nA | 0.65 to 1.35 | 0.766 | 0.997 | 1.227 | extracted core | core_dc |
+| THD, 100 nA at 20 kHz on IN1, 100 nA on IN2 | ≤ 3 % (1.5 % typical, stretch) | 0.73 | 0.81 | 1.11 | extracted core | core_thd |
+| bandwidth of the product at slow and 70 C | ≥ 200 kHz | | | 338 | extracted core | core_ac |
+| offset after calibration, magnitude | ≤ 1.5 nA (0.75 nA typical, stretch) | 0.003 | | 0.528 | extracted core | top |
+| offset before trim (reported) | | −19.9 | | −3.7 | extracted core | top |
 | calibration | ≤ 320 cycles | 315 | 315 | 315 | extracted core | top |
-| pilot detection error, typical | ≤ 6 %FS | | 0.84 | | extracted core | top |
-| pilot detection error | ≤ 13 %FS | 0.84 | 0.84 | 6.18 | extracted core | top |
-| supply current in operation, logic included | ≤ 12 uA at typical | | 8.56 | | extracted core, routed logic from the run | top |
-| integrator phase margin, worse of integrate and reset | ≥ 55° | 64.8 | 65.9 | 67.5 | schematic | ota_loop |
-| bias start-up to 2% | ≤ 50 us | 15.8 | 19.1 | 22.4 | schematic | bias_start |
-| model against the transistors on the DC product | ≤ 3 %FS | 0.047 | 0.083 | 0.100 | model and extracted core | model_dc |
+| pilot detection error, typical | ≤ 6 %FS | | 0.81 | | extracted core | top |
+| pilot detection error | ≤ 13 %FS | 0.81 | 0.81 | 5.96 | extracted core | top |
+| supply current in operation, logic included | ≤ 12 uA at typical | | 8.57 | | extracted core, routed logic from the run | top |
+| integrator phase margin, worse of integrate and reset | ≥ 55° | 64.3 | 65.4 | 67.4 | schematic | ota_loop |
+| bias start-up to 2% | ≤ 50 us | 15.8 | 19.2 | 22.4 | schematic | bias_start |
+| model against the transistors on the DC product | ≤ 3 %FS | 0.049 | 0.095 | 0.218 | model and extracted core | model_dc |
 | logic bench failures, checks | 0 failures, ≥ 64 checks | | 0, 2426 | | RTL and model | logic_tb |
 | unknown outputs after reset | 0 | | 0 | | RTL | logic_reset |
 | detailed-route violations | 0 | | 0 | | routed logic | logic_flow |
 | setup slack, slow and fast, 5% derate | ≥ 0 ns | | 296.7 | | routed logic | logic_flow |
 | hold slack, slow and fast, 5% derate | ≥ 0 ns | | 0.299 | | routed logic | logic_flow |
 
-The gain follows IB, which is PTAT: IB is 163 nA at slow, 199 nA at typical and 257 nA at fast (`bias_start`). The offset after calibration includes the read path and the mismatch of every block. The pilot detection error compares the integrated product of 40 nA at 20 kHz on IN1 and 100 nA on IN2 over one pilot period in phase and one in anti-phase with the ideal 5 nA. Its worst value without mismatch is 6.18 %FS at slow, where the gain sits 24% above nominal. The supply current is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the logic in d_cosim, in the kit's functional cell models, and dumps its activity from 1 us after DONE to the end of the run, and `top` reads OpenSTA's power of the routed netlist with its parasitics and that activity at the typical Liberty corner. At typical the analog part is 8.27 uA and the logic's 0.21 uA (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`).
+The gain follows IB, which is PTAT: IB is 163 nA at slow, 199 nA at typical and 257 nA at fast (`bias_start`). The offset after calibration includes the read path and the mismatch of every block. The pilot detection error compares the integrated product of 40 nA at 20 kHz on IN1 and 100 nA on IN2 over one pilot period in phase and one in anti-phase with the ideal 5 nA. Its worst value without mismatch is 5.96 %FS at fast, where the gain sits 23% below nominal. The supply current is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the logic in d_cosim, in the kit's functional cell models, and dumps its activity from 1 us after DONE to the end of the run, and `top` reads OpenSTA's power of the routed netlist with its parasitics and that activity at the typical Liberty corner. At typical the analog part is 8.27 uA and the logic's 0.21 uA (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`).
 
 Rows of the project's own:
 
 | row | limit | min | typ | max | view | run |
 |---|---|---|---|---|---|---|
-| offset with the pilot reference on, under mismatch | ≤ 0.5 nA | 0.031 | | 1.20, not met | extracted core | top |
-| read-path decision offset at SUM, under mismatch | ±0.3 nA | −0.045 | | 0.105 | schematic | comp_offset |
-| gain under mismatch | 0.65 to 1.35 | 0.697 | | 1.307 | extracted core | core_dc |
-| linearity under mismatch (stretch) | ≤ 3 %FS | 5.8 | | 22.5, not met | extracted core | core_dc |
-| THD under mismatch (stretch) | ≤ 3 % | 0.88 | | 2.47 | extracted core | core_thd |
-| rise of the product above its low-frequency gain | ≤ 1 dB | 0.20 | 0.25 | 0.25 | extracted core | core_ac |
-| bias-loop pole against the signal path's | ≥ 0.5 | 0.956 | 0.975 | 0.988 | extracted core | bias_loop |
+| offset with the pilot reference on, under mismatch | ≤ 0.5 nA | 0.025 | | 1.39, not met | extracted core | top |
+| read-path decision offset at SUM, under mismatch | ±0.3 nA | −0.175 | | 0.095 | schematic | comp_offset |
+| gain under mismatch | 0.65 to 1.35 | 0.688 | | 1.286 | extracted core | core_dc |
+| linearity under mismatch (stretch) | ≤ 3 %FS | 11.9 | | 39.2, not met | extracted core | core_dc |
+| THD under mismatch (stretch) | ≤ 3 % | 1.10 | | 3.09, not met | extracted core | core_thd |
+| rise of the product above its low-frequency gain | ≤ 1 dB | 0.19 | 0.24 | 0.33 | extracted core | core_ac |
+| bias-loop pole against the signal path's | ≥ 0.5 | 0.997 | 1.013 | 1.013 | extracted core | bias_loop |
 | trim DAC DNL, under mismatch | ≤ 0.3 LSB | 0.092 | | 0.209 | schematic | dac_dc |
 | HALF step, under mismatch | 0.45 to 0.55 LSB | 0.495 | | 0.528 | schematic | dac_dc |
 | bias restart after a dip to 0 V, to 1 V, or a stopped loop | ≤ 50 us | 10.9 | 12.8 | 20.4 | schematic | bias_restart |
-| integrator recovery after 40 us of overdrive | ≤ 5 us | 1.37 | 2.04 | 2.86 | schematic | integ_overdrive |
-| clamp leakage into SUM | ≤ 10 pA | 0.0003 | 0.0077 | 0.8603 | schematic | integ_overdrive |
-| integrator settling inside the reset | ≤ 2.5 us | 1.12 | 1.46 | 1.66 | schematic | ota_loop |
+| integrator recovery after 40 us of overdrive | ≤ 5 us | 1.67 | 2.16 | 2.98 | schematic | integ_overdrive |
+| clamp leakage into SUM at the ends of the used swing | ≤ 10 pA | 0.0001 | 0.0050 | 0.57 | schematic | integ_overdrive |
+| leakage into SUM over the whole swing after an overdrive | ≤ 10 pA | 0.001 | 0.046 | 3.35 | schematic | integ_rail_leak |
+| integrator settling inside the reset | ≤ 2.5 us | 1.25 | 1.50 | 1.71 | schematic | ota_loop |
 | VREF settled to 1 mV after start-up | ≤ 50 us | 17.3 | 17.3 | 23.4 | schematic | bias_start |
-| offset change after a 10% supply step, under mismatch | ≤ 0.5 nA | 0.34 | | 1.01, not met | extracted core | supply_step |
+| offset change after a 10% supply step, under mismatch | ≤ 0.5 nA | 0.014 | | 0.393 | extracted core | supply_step |
 
 The whole circuit, calibrated at 0 C and read at 70 C with the code it found, and the reverse, ends within 0.19 to 0.76 nA at typical, 0.22 to 0.94 nA at slow and 0.03 to 0.63 nA at fast over five samples at each corner (`make warmup`, extracted core, 2026-12-24, made before the OTA's second stage was enlarged and before the read path and the bias block changed, and not repeated since). This bench has no row, so sign-off does not run it.
 
-The offset with the pilot reference on is the mean of the in-phase and anti-phase pilot windows less the quiet offset. It comes from the square of the reference, which reaches the output through squarers 2 and 3 with gains that differ under mismatch, so calibration at zero input does not see it. It reaches 1.20 nA at slow in the CI run's draws, and the row stays open until the chopped core is built. The three attempts on the static core are recorded in `doc/attempts/`. The experiment on the schematic reads at most 0.097 nA with the four-state double chop (`doc/design_notes.md`). Linearity and THD under mismatch are stretch rows because terms linear in one input (feedthrough) and the second harmonic come from copy mismatch that calibration at zero input cannot remove (`doc/design_notes.md`).
+The offset with the pilot reference on is the mean of the in-phase and anti-phase pilot windows less the quiet offset. It comes from the square of the reference, which reaches the output through squarers 2 and 3 with gains that differ under mismatch, so calibration at zero input does not see it. It reaches 1.39 nA at slow in the CI run's draws, and the row stays open until the chopped core is built. The three attempts on the static core are recorded in `doc/attempts/`. The experiment on the schematic reads at most 0.097 nA with the four-state double chop (`doc/design_notes.md`). Linearity and THD under mismatch are stretch rows because terms linear in one input (feedthrough) and the second harmonic come from copy mismatch that calibration at zero input cannot remove (`doc/design_notes.md`).
 
 ## Feedthrough and offset
 
 | figure | typical | slow | fast | run |
 |---|---|---|---|---|
-| feedthrough of IN1 at 100 nA, % of full scale, nominal | 0.23 | 0.38 | 0.18 | core_dc |
-| feedthrough of IN1, under mismatch | 4.6 to 12.6 | 5.5 to 13.7 | 4.0 to 11.1 | core_dc |
-| feedthrough of IN2, under mismatch | 1.6 to 17.1 | 1.8 to 18.1 | 1.4 to 15.3 | core_dc |
-| core offset at zero input, under mismatch (nA) | −12.7 to 14.3 | −10.3 to 14.1 | −15.2 to 14.4 | core_dc |
-| offset with the pilot reference on, under mismatch | ≤ 0.5 nA | 0.031 | | 1.20, not met | extracted core | top |
+| feedthrough of IN1 at 100 nA, % of full scale, nominal | 0.14 | 0.17 | 0.11 | core_dc |
+| feedthrough of IN1, under mismatch | 1.8 to 24.5 | 1.6 to 26.0 | 1.8 to 21.6 | core_dc |
+| feedthrough of IN2, under mismatch | 2.1 to 15.3 | 2.0 to 16.3 | 2.1 to 13.5 | core_dc |
+| core offset at zero input, under mismatch (nA) | −14.2 to 17.0 | −12.7 to 15.3 | −16.2 to 18.4 | core_dc |
 
-Feedthrough is the part of the output linear in one input alone at full scale, in % of the 25 nA product, on the extracted core. A pilot band with no DC component integrates it away over whole pilot periods. The core's offset at zero input has a sigma of 10.6 to 13.1 nA over ten samples at each corner (`doc/model_records.md`), twice the plan's budget, which leaves the trim range 2.6 to 2.7 sigma wide.
+Feedthrough is the part of the output linear in one input alone at full scale, in % of the 25 nA product, on the extracted core. A pilot band with no DC component integrates it away over whole pilot periods. The core's offset at zero input had a sigma of 7.7 nA on the schematic and 8.0 nA on the extracted core over thirty samples at typical (`make offset_spread`, run on the core before its output stage was cascoded and not repeated since), above the plan's 6.5 nA, which leaves the trim range about 3.8 sigma wide.
 
 ## Trim DAC
 
@@ -122,7 +122,7 @@ ILSB follows 1/R of the bias block's temperature-flat reference, as the offset b
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from `.noise` on the core and trim DAC at code 32, with 100 nA on IN2 and the summing node held (`core_noise`, extracted core, run by `make plots`, 2026-12-24).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from `.noise` on the core and trim DAC at code 32, with 100 nA on IN2 and the summing node held (`core_noise`, extracted core, run by `make plots`, 2026-12-24, on the core before its output stage was cascoded, and not repeated since).
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -158,7 +158,7 @@ Over 200 mismatch seeds at each corner the model ends every seed within 0.89 nA 
 
 ![Product response, extracted core](core_bode.png)
 
-The product's −3 dB frequency is 391 kHz at typical, 359 kHz at slow and 415 kHz at fast, and 348 kHz at slow and 70 C (`core_ac`).
+The product's −3 dB frequency is 381 kHz at typical, 349 kHz at slow and 408 kHz at fast, and 338 kHz at slow and 70 C (`core_ac`, extracted core, CI run of 2026-12-25).
 
 ![Integrator loop gain, slow corner, schematic](integrator_loop.png)
 
@@ -172,7 +172,7 @@ The logic has 186 cells on sky130hd in a core of 3,716 um² after the stock Open
 
 ## Layout and schematics
 
-The core is 64,716 um² (`signoff run signoff/wacmul_core.toml`), with the twelve loop devices in common centroid. DRC is clean and LVS matches.
+The core is 80,033 um², 288.8 by 277.1 um (`signoff run signoff/wacmul_core.toml`), with the twelve loop devices in common centroid. DRC is clean and LVS matches.
 
 ![Core layout](wacmul_core_layout.png)
 
