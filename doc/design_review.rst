@@ -307,9 +307,11 @@ review of the specification as built and from runs at its limits.
    * - R30
      - The whole-circuit warm-up was run before the OTA's second stage changed and not repeated.
      - low
-     - Not rerun: the read path and the bias block have changed since, and thirty whole-circuit runs do not fit
-       the sign-off's CPU budget, so it has no row.
-     - ``make warmup``, listed as ``warmup_top``.
+     - Rerun on 2026-12-25 on the circuit of commit 5ea4e49: within 0.49, 0.72 and 0.79 nA at typical, slow and
+       fast over five samples. A first rerun found the RTL in d_cosim counting a slow clock edge twice,
+       which a clock bridge with one threshold fixed. The 60 runs take 140 minutes of CPU, so the bench
+       has no row.
+     - ``make warmup``, outside CI, listed as ``warmup_top``.
    * - R31
      - ``bias_start``, ``bias_restart`` and ``dac_dc`` loaded the bias outputs with single diodes.
      - medium
@@ -368,8 +370,9 @@ review of the specification as built and from runs at its limits.
      - The extracted core's offset spread seemed twice the schematic's.
      - medium
      - Thirty samples on each view at typical: sigma 7.73 nA on the schematic and 8.03 nA on the extracted core
-       (7.57 nA with another seed). The lvt pfet T copies set about two thirds of the variance and the
-       output fold about one third. The trim range at typical covers 3.8 sigma of the extracted view.
+       (7.57 nA with another seed), and 8.16 and 8.08 nA after the output stage was cascoded. The lvt
+       pfet T copies set about two thirds of the variance and the output fold about one third. The trim
+       range at typical covers 3.7 to 3.9 sigma of the extracted view.
      - ``make offset_spread``, outside CI, listed as ``offset_spread`` against the 6.5 nA budget.
    * - R41
      - READ followed OUT behind 2 us and HOLD behind 0.15 us, and the window was 47.5 us.

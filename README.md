@@ -103,7 +103,7 @@ The tests (measurement and logic tests, then `signoff run` whole on the drawn co
 
     make check
 
-One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) took 258 s on one thread (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`). The layout and its picture:
+One whole-circuit run at typical (528 us of simulated time, bias start-up, 315 calibration cycles, then the offset and pilot windows) takes about 150 s of CPU: the six runs at typical, three side by side, took 907 s of CPU together with the leakage bench of about 20 s (`signoff sim signoff/wacmul.toml top integ_rail_leak --corner typical -j 3`). The layout and its picture:
 
     make layout layout_png
 

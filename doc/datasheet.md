@@ -95,7 +95,7 @@ Rows of the project's own:
 | VREF settled to 1 mV after start-up | ≤ 50 us | 17.3 | 17.3 | 23.4 | schematic | bias_start |
 | offset change after a 10% supply step, under mismatch | ≤ 0.5 nA | 0.014 | | 0.393 | extracted core | supply_step |
 
-The whole circuit, calibrated at 0 C and read at 70 C with the code it found, and the reverse, ends within 0.19 to 0.76 nA at typical, 0.22 to 0.94 nA at slow and 0.03 to 0.63 nA at fast over five samples at each corner (`make warmup`, extracted core, 2026-12-24, made before the OTA's second stage was enlarged and before the read path and the bias block changed, and not repeated since). This bench has no row, so sign-off does not run it.
+The whole circuit, calibrated at 0 C and read at 70 C with the code it found, and the reverse, ends within 0.10 to 0.49 nA at typical, 0.05 to 0.72 nA at slow and 0.25 to 0.79 nA at fast over five samples at each corner (`make warmup`, extracted core, 2026-12-25, on the circuit of commit 5ea4e49). This bench has no row, so sign-off does not run it.
 
 The offset with the pilot reference on is the mean of the in-phase and anti-phase pilot windows less the quiet offset. It comes from the square of the reference, which reaches the output through squarers 2 and 3 with gains that differ under mismatch, so calibration at zero input does not see it. It reaches 1.39 nA at slow in the CI run's draws, and the row stays open until the chopped core is built. The three attempts on the static core are recorded in `doc/attempts/`. The experiment on the schematic reads at most 0.097 nA with the four-state double chop (`doc/design_notes.md`). Linearity and THD under mismatch are stretch rows because terms linear in one input (feedthrough) and the second harmonic come from copy mismatch that calibration at zero input cannot remove (`doc/design_notes.md`).
 

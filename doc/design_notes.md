@@ -106,7 +106,7 @@ The table gives the spread over eight mismatch samples of `dac_dc` (`signoff sim
 
 The rotation is not built. It needs current switches at the three squarer inputs and two outputs, a rotation count from the logic held in step with the 48-cycle windows and the pilot periods, charge injection at each change kept well under 0.1 nA on average, and a new layout. The rows `pilot_offset` and `thd_mismatch` stay listed with their figures until then. The rotation leaves the terms linear in one input as they are.
 
-**The extracted core's offset spread is the schematic's.** Thirty fixed-seed samples of `offset_core` at typical (`make offset_spread`) give a mean of +2.10 nA and a sigma of 7.73 nA on the schematic (−16.3 to +13.6 nA), and +1.39 nA and 8.03 nA on the extracted core (−19.1 to +17.0 nA). Another thirty with `--seed 2` give −0.67 nA and 7.57 nA on the extracted core. The earlier 10 to 13 nA came from five or ten samples. A seed does not give the same draw on both views (the samples correlate at 0.33), so only the statistics compare. The device currents of each group on the schematic split the offset exactly. The loop sums T − K take 39% of the variance, each following the MH half copy that sets the loop bias (correlation about 0.8), the output fold MF/MFO 32%, the output copies MO against the T diode 24%, the output reference MREF 5% and the IB copies MK about none. The lvt pfet T copies (8/16) and the fold's nfet 0.5/20 units are the levers that would bring the sigma to its 6.5 nA budget. The trim range at typical (ILSB 0.986 nA, −31.63 to +31.02 nA) spans 3.8 sigma. The figures come from the same commands as the target's, run on a scratch copy of its configuration. Slow and fast were not run.
+**The extracted core's offset spread is the schematic's.** Thirty fixed-seed samples of `offset_core` at typical (`make offset_spread`) give a mean of +2.10 nA and a sigma of 7.73 nA on the schematic (−16.3 to +13.6 nA), and +1.39 nA and 8.03 nA on the extracted core (−19.1 to +17.0 nA). Another thirty with `--seed 2` give −0.67 nA and 7.57 nA on the extracted core. The earlier 10 to 13 nA came from five or ten samples. A seed does not give the same draw on both views (the samples correlate at 0.33), so only the statistics compare. The device currents of each group on the schematic split the offset exactly. The loop sums T − K take 39% of the variance, each following the MH half copy that sets the loop bias (correlation about 0.8), the output fold MF/MFO 32%, the output copies MO against the T diode 24%, the output reference MREF 5% and the IB copies MK about none. The lvt pfet T copies (8/16) and the fold's nfet 0.5/20 units are the levers that would bring the sigma to its 6.5 nA budget. The trim range at typical (ILSB 0.986 nA, −31.63 to +31.02 nA) spans 3.8 sigma. The figures come from the same commands as the target's, run on a scratch copy of its configuration. Slow and fast were not run. On the cascoded core the same commands (the offset_core runs of `make offset_spread`, 2026-12-25, with eight jobs) give a mean of −0.96 nA and a sigma of 8.16 nA on the schematic and +0.54 nA and 8.08 nA on the extracted core, so the trim range spans 3.7 to 3.9 sigma. The group split was not repeated.
 
 **The offset followed the supply through SUM.** `supply_step` steps the supply by 10% with a 1 us edge, inside 1.62 to 1.98 V, and reads the net current into SUM 40 us later. SUM moves with VREF by about 90 mV. With the first output stage the change reached 1.01 nA at slow on the extracted core, and on the schematic without mismatch at typical the uncascoded fold outputs MFO carried +0.33 and −0.31 nA of it, the output reference MREF +0.28 and −0.23 nA, the cascoded T copies 0.02 to 0.04 nA and the DAC 0.04 nA. The fold's diodes MF and its outputs MFO now have lvt 4/0.5 cascodes (MFC, MFOC) with their gates on the fold node, so all four drains sit at the fold level less one VGS (0.32 to 0.40 V). The nmos cascode bias vcn, about 0.55 V, would have left those drains near 0.2 V, below their VDSAT of 0.22 to 0.30 V. lvt 8/1 cascodes there raised the THD at typical on the schematic from 0.92% to 1.06%, because their gates on the fold node delay the T1 + T2 path against T3, and 4/0.5 brings it to 0.97%. MREF has lvt 8/1 cascodes on vcp (MREFC). Cascodes on MFO and MREF alone still left 0.51 nA at slow without mismatch, because MP, the diode of each squarer's loop-bias mirror, is referred to VDD while its copies MQA and MQB are referred to ground, so their ratio moved 0.49% per step. Cascoding only the copies of the pmos master moved the systematic offset by about −1.5 nA, because the copies then read 0.9% low against the master's drain at 1.16 V, so the master has a cascode too (MBPC). Longer K cascodes (L = 1, W = 32) saved only 0.03 nA and raised the peaking at slow to 1.18 dB, so they were not kept. The change now reads 0.037 to 0.363 nA at typical, 0.080 to 0.273 nA at slow and 0.014 to 0.393 nA at fast over five samples on the extracted core, and 0.022 to 0.230 nA on the schematic (`signoff sim signoff/wacmul.toml supply_step --corner typical,slow,fast --samples 5`). The bench holds the trim DAC at code 32, so the core's untrimmed offset is in it: IB_CORE moves about 1.6% per 10% supply step, and the change is roughly 0.2 nA less 0.012 times the untrimmed offset. A sample of −19.5 nA untrimmed offset read 0.47 nA at code 32 and 0.23 nA at code 52, which cancels it. A sample near −30 nA would miss the row at code 32. The systematic offset on the schematic is now −0.29, −0.09 and −0.80 nA at typical, slow and fast, against −0.27, +0.91 and −1.51 nA before.
 
@@ -211,16 +211,15 @@ The extracted core was not rerun at the crossings in `core_dc` and `core_thd`. N
 
 **The logic's supply current was a copied figure.** The supply row added 0.207 uA, taken from an old power report of the flow, to the analog current. The whole-circuit deck now runs the routed gate netlist of the flow in d_cosim, in the kit's functional cell models, and dumps its activity from 1 us after DONE to the end of the run. OpenSTA reads that activity on the routed netlist with its parasitics and the typical Liberty and reports the power, which `top` divides by VDD. The run at typical reads 0.211 uA, with every one of the 629 pins annotated. The cells first ran with unit delays, and Icarus then ran ahead of a time step that ngspice rejected, so d_cosim stopped on a time reversal 218.5 us into the run. They now run with zero delay. In the first sign-off run with the gate netlist the logic of one sample (fast, sample 1) never left the unknown state after the reset release, so DONE never came: an adc_bridge reads an input caught between its thresholds as unknown, and the kit's cell models carry that into every flop, where the RTL had read an unknown comparator output as a dropped bit. The wrapper now takes each input as high only when it is known to be high, and the same sample calibrates in 315 cycles to 0.25 nA. A short transistor-level simulation of the same netlist was tried first, and 20 us of it took 92 s.
 
-**Warm-up on the whole circuit.** `warmup_top` calibrates the circuit of `top` with the logic in d_cosim at 0 C and reads the offset at 70 C with the code found, then does the reverse. ngspice keeps one temperature for a transient run, so each direction takes two runs. In the second run the logic's outputs are held at their state after DONE and reach the blocks through the same bridges and kit buffers, the integrator reset is released at the start of the quiet window, and the offset is read from the integrator slope with both inputs at zero. Both decks of a sample instantiate the same devices in the same order, because the kit draws mismatch per device in that order. The figures below come from `make warmup` (`signoff sim signoff/wacmul.toml warmup_top --corner typical,slow,fast --samples 5 -j 2 --out build/warmup`) on 2026-12-24, on the schematic bias, OTA, trim DAC and comparator with the extracted core. Every sample is within 1.5 nA, the limit that the DC warm-up row `cal_warmup` held then.
+**Warm-up on the whole circuit.** `warmup_top` calibrates the circuit of `top` with the logic in d_cosim at 0 C and reads the offset at 70 C with the code found, then does the reverse. ngspice keeps one temperature for a transient run, so each direction takes two runs. In the second run the logic's outputs are held at their state after DONE and reach the blocks through the same bridges and kit buffers, the integrator reset is released at the start of the quiet window, and the offset is read from the integrator slope with both inputs at zero. Both decks of a sample instantiate the same devices in the same order, because the kit draws mismatch per device in that order. The figures below come from `signoff sim signoff/wacmul.toml warmup_top --corner typical,slow,fast --samples 5 -j 8 --out build/warmup` (the command of `make warmup` with more jobs) on 2026-12-25, on the circuit of commit 5ea4e49 (the cascoded core output stage, the split reset switch and the clock with one bridge threshold), with the schematic bias, OTA, trim DAC and comparator and the extracted core. Every sample is within 1.5 nA, the limit of the offset row.
 
 | corner | code at 0 C | code at 70 C | offset after calibration at 0 C, 70 C (nA) | 0 to 70 C (nA) | 70 to 0 C (nA) | worse of the two (nA) |
 |---|---|---|---|---|---|---|
-| typical | 31 to 41 | 31 to 42 | −0.44 to 0.45, −0.31 to 0.44 | −0.76 to 0.31 | −0.19 to 0.64 | 0.19 to 0.76 |
-| slow | 30 to 40 | 31 to 41 | −0.20 to 0.23, −0.22 to 0.37 | −0.52 to −0.20 | −0.05 to 0.94 | 0.22 to 0.94 |
-| fast | 32 to 42 | 32 to 42 | −0.16 to 0.63, −0.36 to 0.59 | −0.36 to 0.58 | −0.17 to 0.63 | 0.03 to 0.63 |
+| typical | 36 to 50 | 36 to 50 | −0.37 to 0.51, −0.37 to 0.28 | −0.39 to 0.27 | −0.38 to 0.49 | 0.10 to 0.49 |
+| slow | 36 to 50 | 36 to 50 | −0.38 to 0.28, −0.38 to 0.28 | −0.64 to 0.51 | −0.72 to 0.53 | 0.05 to 0.72 |
+| fast | 35 to 50 | 36 to 50 | −0.61 to −0.17, −0.53 to 0.31 | −0.79 to −0.25 | −0.62 to 0.70 | 0.25 to 0.79 |
 
-A sample takes 9 to 15 minutes, and the run took 86 minutes on two cores. The run was made with the OTA's earlier second stage of 12 sink and 4 load units, before it was made half as large again (see Crossing corners), and was not repeated after that change. The nominal `top` run at typical read the same 0.153 nA of offset after calibration before and after it. With `--same-temperature` (from a scratch copy of the configuration, typical, samples 1 and 2) the bench also reads each code in a held run at its own calibration temperature, and those runs read within 0.007 nA of the calibration runs' offsets (0.008 nA at slow, sample 1, run by hand with the same header). In a held deck edited by hand to place the clock's kit inverter ahead of the IP, the same code read 13.6 nA instead of −0.07 nA (slow, sample 1), so the draws do follow the order of the devices. Not run: the crossing corners, more than five samples per corner, temperatures between the two ends, a temperature that changes during a run, the pilot windows after calibration, and the other blocks as layout. The bench has no row in the specification, so `signoff run` does not run it.
-
+The 60 runs took 140 minutes of CPU (21 minutes on eight cores), so the bench stays outside sign-off. On the circuit of commit a0df784, before the core's output stage was cascoded, the same command read within 1.08, 1.11 and 1.21 nA at typical, slow and fast (104 minutes of CPU). The first rerun on that circuit failed in 14 of 15 samples with OUT out of its swing in the quiet window: the clock's 50 ns edge passed through the bridge's unknown band, and the RTL in d_cosim took 0 to unknown to 1 as two rising edges, so its windows came short and the search ended at 355 us on a wrong code. The clock now has a bridge of its own with one threshold at VDD/2. The routed gate netlist in `top` reads an unknown input as low and was not affected. With `--same-temperature` (from a scratch copy of the configuration, typical, samples 1 and 2, on the circuit of 2026-12-24) the bench also reads each code in a held run at its own calibration temperature, and those runs read within 0.007 nA of the calibration runs' offsets. In a held deck edited by hand to place the clock's kit inverter ahead of the IP, the same code read 13.6 nA instead of −0.07 nA (slow, sample 1), so the draws do follow the order of the devices. Not run: the crossing corners, more than five samples per corner, temperatures between the two ends, a temperature that changes during a run, the pilot windows after calibration, and the other blocks as layout. The bench has no row in the specification, so `signoff run` does not run it.
 
 ## Layout
 
