@@ -372,7 +372,7 @@ review of the specification as built and from runs at its limits.
      - Thirty samples on each view at typical: sigma 7.73 nA on the schematic and 8.03 nA on the extracted core
        (7.57 nA with another seed), and 8.16 and 8.08 nA after the output stage was cascoded. The lvt
        pfet T copies set about two thirds of the variance and the output fold about one third. The trim
-       range at typical covers 3.7 to 3.9 sigma of the extracted view.
+       range at typical covers 3.9 sigma of the extracted view (3.7 of the schematic).
      - ``make offset_spread``, outside CI, listed as ``offset_spread`` against the 6.5 nA budget.
    * - R41
      - READ followed OUT behind 2 us and HOLD behind 0.15 us, and the window was 47.5 us.

@@ -122,15 +122,15 @@ ILSB follows 1/R of the bias block's temperature-flat reference, as the offset b
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from `.noise` on the core and trim DAC at code 32, with 100 nA on IN2 and the summing node held (`core_noise`, extracted core, run by `make plots`, 2026-12-24, on the core before its output stage was cascoded, and not repeated since).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from `.noise` on the core and trim DAC at code 32, with 100 nA on IN2 and the summing node held (`core_noise`, extracted core, run by `make plots`, 2026-12-25).
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| current noise at SUM, 1 kHz (pA/√Hz) | 1.58 | 1.46 | 1.75 |
-| current noise at SUM, 20 kHz (pA/√Hz) | 1.03 | 0.95 | 1.16 |
-| rms from 100 Hz to 10.4 kHz (pA) | 130 | 119 | 144 |
+| current noise at SUM, 1 kHz (pA/√Hz) | 1.50 | 1.39 | 1.66 |
+| current noise at SUM, 20 kHz (pA/√Hz) | 1.02 | 0.93 | 1.14 |
+| rms from 100 Hz to 10.4 kHz (pA) | 125 | 115 | 138 |
 
-The band from 100 Hz to 10.4 kHz is the noise bandwidth, 1/(2T), of one 48 us calibration window, whose sampled reset level removes slower noise. The 0.13 nA rms it gives is a decision noise at each bit of about an eighth of an LSB, which spreads the offset after calibration only for offsets within a fraction of an LSB of a code boundary.
+The band from 100 Hz to 10.4 kHz is the noise bandwidth, 1/(2T), of one 48 us calibration window, whose sampled reset level removes slower noise. The 0.125 nA rms it gives is a decision noise at each bit of about an eighth of an LSB, which spreads the offset after calibration only for offsets within a fraction of an LSB of a code boundary.
 
 ## Calibration
 
