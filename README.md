@@ -69,7 +69,7 @@ The offset with the pilot reference on is not met. It waits for the chopped core
 
 ### CI and release check
 
-The CI run above took 1696 s of wall time and 11,679 s (194 minutes) of CPU time on eight cores. That is more than the 150 minutes within which a machine with two cores finishes inside CI's limit. Most of it is the eighteen whole-circuit runs of `top`, which take about 4 to 6 minutes each. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN, with 29 of its 31 items met, the three planted faults caught, and the two open rows above listed in `signoff/pending`. No row stands as out of reach. `signoff run --release` was not run on this state, which has open rows, so wacmul is not signed off.
+The CI run above took 791 s of wall time and 5394 s (89 minutes) of CPU time on eight cores, within the 150 minutes in which a machine with two cores finishes inside CI's limit. `.ci/run` prints both at its end. The eighteen whole-circuit runs of `top` take about 150 s of CPU each. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN, with 31 of its 32 items met, the three planted faults caught, and the one open row above listed in `signoff/pending`. No row stands as out of reach. `signoff run --release` was not run on this state, which has an open row, so wacmul is not signed off.
 
 ## Blocks
 
