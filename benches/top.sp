@@ -26,7 +26,8 @@ Bphase phase 0 V = (time>=377u ? 1 : 0) + (time>=427u ? 1 : 0) + (time>=477u ? 1
 * again as this clock with a 200 ns limit.
 Vclk clk 0 pulse(0 {vdd} 975n 50n 50n 450n 1u)
 
-* reset released once the bias has settled, half a cycle from a clock edge
+* reset released 50.5 us after the end of the supply ramp (the datasheet asks for at least 50 us),
+* half a cycle from a clock edge
 Vrst rst_n 0 pwl(0 0 60.5u 0 60.505u {vdd})
 
 * calibration logic in d_cosim, the routed gate netlist in the kit's cell models

@@ -5,7 +5,7 @@ The architecture plan was reviewed before any circuit was drawn, by working conc
 the worst corner. The table keeps each finding that held, its severity, the fix that is in the design, and
 the test or run that covers it now. Where that part is not built yet, a key without a colon in
 ``signoff/pending`` says so. Cases R9 and R10 come from a second reading of the plan, R11 to R21 from the
-review of the first circuit, R22 to R26 from the review of the revised plan, and R27 to R45 from the
+review of the first circuit, R22 to R26 from the review of the revised plan, and R27 to R46 from the
 review of the specification as built and from runs at its limits.
 
 .. list-table::
@@ -392,3 +392,9 @@ review of the specification as built and from runs at its limits.
      - The project's row ``rail_leakage`` (at most 10 pA over the whole swing after an overdrive, every
        corner): 0.046, 0.0011 and 3.3 pA (``integ_rail_leak``, schematic). ``integ_recovery`` and
        ``clamp_leakage`` hold. Known-answer tests on level 1 toys cover the bench's figure.
+   * - R46
+     - RST_N released at bias settling ended calibration on a wrong code; the core rows assumed a kinder
+       source than the stated one.
+     - medium
+     - The datasheet states a 50 us hold and the core benches' source.
+     - Documents only.

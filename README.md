@@ -42,7 +42,7 @@ The datasheet, `doc/datasheet.md`, gives the pins, the trim range per corner, th
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic_reset |
 | route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 296.7 ns, 0.299 ns | ss 1.60 V 100 C, ff 1.95 V −40 C | routed logic | logic_flow |
 
-The supply figure is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the flow in d_cosim, in the kit's functional cell models, and `top` reads OpenSTA's power of that netlist, with its parasitics and the activity that the run dumped after DONE, at the typical Liberty corner.
+The core rows (`core_dc`, `core_alone`, `core_thd`, `core_ac`) drive each input through 1 GOhm and 0.2 pF returned to 0.53 V. With the photodiode of the datasheet's Operating conditions (100 MOhm and 1 pF) on IN1 the bandwidth from IN1 is lower, and the THD and the linearity error are higher, than these rows give. The supply figure is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the flow in d_cosim, in the kit's functional cell models, and `top` reads OpenSTA's power of that netlist, with its parasitics and the activity that the run dumped after DONE, at the typical Liberty corner.
 
 Rows of the project's own:
 

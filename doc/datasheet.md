@@ -28,7 +28,7 @@ The top level `wacmul` (`spice/wacmul.spice`) and the calibration logic `wacmul_
 | TRIM5 to TRIM0 | wacmul | digital input | trim code, offset binary |
 | COMP | wacmul | digital output | high: OUT above the held reset level at the last strobe |
 | clk | wacmul_cal | input | 1 MHz |
-| rst_n | wacmul_cal | input | low: reset, held by the system until the bias has settled |
+| rst_n | wacmul_cal | input | low: reset, held low by the system for at least 50 us after VDD has reached its final level (Calibration) |
 | comp | wacmul_cal | input | from COMP |
 | trim[5:0], zero, half, int_rst, sample, comp_clk | wacmul_cal | outputs | to the pins of the same names |
 | done | wacmul_cal | output | high once the search has ended |
@@ -72,7 +72,7 @@ The figures come from the CI run of 2026-12-25 (`signoff run` on both configurat
 | setup slack, slow and fast, 5% derate | ≥ 0 ns | | 296.7 | | routed logic | logic_flow |
 | hold slack, slow and fast, 5% derate | ≥ 0 ns | | 0.299 | | routed logic | logic_flow |
 
-The gain follows IB, which is PTAT: IB is 163 nA at slow, 199 nA at typical and 257 nA at fast (`bias_start`). The offset after calibration includes the read path and the mismatch of every block. The pilot detection error compares the integrated product of 40 nA at 20 kHz on IN1 and 100 nA on IN2 over one pilot period in phase and one in anti-phase with the ideal 5 nA. Its worst value without mismatch is 5.96 %FS at fast, where the gain sits 23% below nominal. The supply current is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the logic in d_cosim, in the kit's functional cell models, and dumps its activity from 1 us after DONE to the end of the run, and `top` reads OpenSTA's power of the routed netlist with its parasitics and that activity at the typical Liberty corner. At typical the analog part is 8.27 uA and the logic's 0.21 uA (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`).
+The core rows (`core_dc`, `core_alone`, `core_thd`, `core_ac`) drive each input through 1 GOhm and 0.2 pF returned to 0.53 V, not through the source of the Operating conditions. With the photodiode of 100 MOhm and 1 pF on IN1 the bandwidth from IN1 is lower, and the THD and the linearity error are higher, than these rows give. Only the whole-circuit benches (`top`, `warmup_top`) drive IN1 from that photodiode, and they print none of these three figures. The gain follows IB, which is PTAT: IB is 163 nA at slow, 199 nA at typical and 257 nA at fast (`bias_start`). The offset after calibration includes the read path and the mismatch of every block. The pilot detection error compares the integrated product of 40 nA at 20 kHz on IN1 and 100 nA on IN2 over one pilot period in phase and one in anti-phase with the ideal 5 nA. Its worst value without mismatch is 5.96 %FS at fast, where the gain sits 23% below nominal. The supply current is the analog current of the whole-circuit run plus the logic's. The run carries the routed gate netlist of the logic in d_cosim, in the kit's functional cell models, and dumps its activity from 1 us after DONE to the end of the run, and `top` reads OpenSTA's power of the routed netlist with its parasitics and that activity at the typical Liberty corner. At typical the analog part is 8.27 uA and the logic's 0.21 uA (`signoff sim signoff/wacmul.toml top --corner typical --samples 0`).
 
 Rows of the project's own:
 
@@ -134,7 +134,7 @@ The band from 100 Hz to 10.4 kHz is the noise bandwidth, 1/(2T), of one 48 us ca
 
 ## Calibration
 
-At power-up RST_N is held low by the system until the bias has settled. wacmul_cal then holds ZERO high, which steers both inputs into dummies at VIN, and searches the six trim bits from the MSB.
+At power-up RST_N must stay low for at least 50 us after VDD has reached its final level (`top` releases it 50.5 us after the end of a 10 us ramp). A release as soon as the bias alone has settled fails calibration, because the core's output and the trim current settle later than the bias. After the release wacmul_cal holds ZERO high, which steers both inputs into dummies at VIN, and searches the six trim bits from the MSB.
 
 | step | cycles | action |
 |---|---|---|
@@ -158,7 +158,7 @@ Over 200 mismatch seeds at each corner the model ends every seed within 0.89 nA 
 
 ![Product response, extracted core](core_bode.png)
 
-The product's −3 dB frequency is 381 kHz at typical, 349 kHz at slow and 408 kHz at fast, and 338 kHz at slow and 70 C (`core_ac`, extracted core, CI run of 2026-12-25).
+The product's −3 dB frequency is 381 kHz at typical, 349 kHz at slow and 408 kHz at fast, and 338 kHz at slow and 70 C (`core_ac`, extracted core, CI run of 2026-12-25), with 1 GOhm and 0.2 pF on each input. With the photodiode of the Operating conditions on IN1 the bandwidth from IN1 is lower.
 
 ![Integrator loop gain, slow corner, schematic](integrator_loop.png)
 
