@@ -20,7 +20,7 @@ The core is three up-down translinear squarer loops of nfet_01v8_lvt in weak inv
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the pins, the trim range per corner, the noise estimate and the curves. The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are schematics, so signoff prints every row of `signoff/wacmul.toml` "on the schematic" even where the core in it is extracted. The figures below come from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of the final commit), which ran `signoff run` on both configurations at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given. The core's output stage, loop-bias mirrors and cancellers gained cascodes in that run, and the kit draws mismatch per device in the order of the netlist, so the samples are other draws than those of earlier runs.
+The datasheet, `doc/datasheet.md`, gives the pins, the trim range per corner, the noise estimate and the curves. The core is drawn in Magic and its rows are simulated on the extracted layout. The bias block, OTA, trim DAC, comparator and integrator are schematics, so signoff prints every row of `signoff/wacmul.toml` "on the schematic" even where the core in it is extracted. The figures below come from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit 42856a8), which ran `signoff run` on both configurations at the corners of the specification: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low ones). Rows with mismatch take five fixed-seed samples at each corner. The worst value over the corners is given. The core's output stage, loop-bias mirrors and cancellers gained cascodes in that run, and the kit draws mismatch per device in the order of the netlist, so the samples are other draws than those of earlier runs.
 
 | row | limit | worst | where | view | run |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The offset with the pilot reference on is not met. It waits for the chopped core
 
 ### CI and release check
 
-The CI run above took 791 s of wall time and 5394 s (89 minutes) of CPU time on eight cores, within the 150 minutes in which a machine with two cores finishes inside CI's limit. `.ci/run` prints both at its end. The eighteen whole-circuit runs of `top` take about 150 s of CPU each. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN, with 31 of its 32 items met, the three planted faults caught, and the one open row above listed in `signoff/pending`. No row stands as out of reach. `signoff run --release` was not run on this state, which has an open row, so wacmul is not signed off.
+The CI run above took 791 s of wall time and 5394 s (89 minutes) of CPU time on eight cores, within the 150 minutes in which a machine with two cores finishes inside CI's limit. `.ci/run` prints both at its end. The eighteen whole-circuit runs of `top` took about 150 s of CPU each in it. A later CI run on a clean clone of commit f13a008, whose changes from 42856a8 are in documents and one bench comment only, printed the same figures to the digits of the tables above and took 2162 s of wall time and 14840 s (247 minutes) of CPU time, over the 150 minutes. It ran on a slower host of the same kind, where `signoff sim signoff/wacmul.toml integ_rail_leak --corner typical` took 52.3 s of CPU (user and system) against about 20 s on the first host. On a host of that speed a whole run exceeds the CPU budget. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN, with 31 of its 32 items met, the three planted faults caught, and the one open row above listed in `signoff/pending`. No row stands as out of reach. `signoff run --release` was not run on this state, which has an open row, so wacmul is not signed off.
 
 ## Blocks
 
