@@ -393,8 +393,8 @@ review of the specification as built and from runs at its limits.
        corner): 0.046, 0.0011 and 3.3 pA (``integ_rail_leak``, schematic). ``integ_recovery`` and
        ``clamp_leakage`` hold. Known-answer tests on level 1 toys cover the bench's figure.
    * - R46
-     - RST_N released at bias settling ended calibration on a wrong code; the core rows assumed a kinder
-       source than the stated one.
+     - RST_N released at bias settling ended calibration on a wrong code; the core rows were measured with a
+       kinder source than the stated one.
      - medium
      - The datasheet states a 50 us hold and the core benches' source.
      - Documents only.

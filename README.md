@@ -69,7 +69,7 @@ The offset with the pilot reference on is not met. It waits for the chopped core
 
 ### CI and release check
 
-The CI run above took 791 s of wall time and 5394 s (89 minutes) of CPU time on eight cores, within the 150 minutes in which a machine with two cores finishes inside CI's limit. `.ci/run` prints both at its end. The eighteen whole-circuit runs of `top` took about 150 s of CPU each in it. A later CI run on a clean clone of commit f13a008, whose changes from 42856a8 are in documents and one bench comment only, printed the same figures to the digits of the tables above and took 2162 s of wall time and 14840 s (247 minutes) of CPU time, over the 150 minutes. It ran on a slower host of the same kind, where `signoff sim signoff/wacmul.toml integ_rail_leak --corner typical` took 52.3 s of CPU (user and system) against about 20 s on the first host. On a host of that speed a whole run exceeds the CPU budget. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN, with 31 of its 32 items met, the three planted faults caught, and the one open row above listed in `signoff/pending`. No row stands as out of reach. `signoff run --release` was not run on this state, which has an open row, so wacmul is not signed off.
+The CI run above took 791 s of wall time and 5394 s (89 minutes) of CPU time on eight cores, within the 150 minutes in which a machine with two cores finishes inside CI's limit. `.ci/run` prints both at its end. The eighteen whole-circuit runs of `top` took about 150 s of CPU each in it. A later CI run on a clean clone of commit f13a008, whose changes from 42856a8 are in documents and one bench comment only, printed for every row of `signoff/wacmul.toml` the same worst value as the tables above, to their digits (the core configuration's rows were not compared), and took 2162 s of wall time and 14840 s (247 minutes) of CPU time, over the 150 minutes. It ran on a slower host of the same kind, where `signoff sim signoff/wacmul.toml integ_rail_leak --corner typical` took 52.3 s of CPU (user and system) against about 20 s on the first host. On a host of that speed a whole run exceeds the CPU budget. `signoff/wacmul_core.toml` ends SIGNOFF PASS. `signoff/wacmul.toml` ends SIGNOFF OPEN, with 31 of its 32 items met, the three planted faults caught, and the one open row above listed in `signoff/pending`. No row stands as out of reach. `signoff run --release` was not run on this state, which has an open row, so wacmul is not signed off.
 
 ## Blocks
 
